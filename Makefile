@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------------
+# Makefile   build, main conversion and tests of the bridge modulator
+# ----------------------------------------------------------------------------
+SHELL  := bash
+VENV   := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CELLS    := bias ccia ota_miller ota_folded quantizer feedback_dac offset_dac phase_generator
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER   ?= typical
+
+.PHONY: all netlists rtl venv sim function test clean
+
+all: netlists rtl venv
+
+# ----------------------------------------------------------------------------
+# Netlists of the leaf cells
+# ----------------------------------------------------------------------------
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem -N $*.spice $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
+
+build/xschem/ccia.spice build/xschem/ota_miller.spice: xschem/chopper.sch
+
+# ----------------------------------------------------------------------------
+# Controller, compiled for d_cosim
+# ----------------------------------------------------------------------------
+rtl: build/rtl/controller.vvp
+
+build/rtl/controller.vvp: rtl/controller.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Python environment of the measurements
+# ----------------------------------------------------------------------------
+venv: $(VENV)/done
+
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+# One bench at one corner while designing: make sim BENCH=ccia_noise CORNER=typical
+sim: venv $(patsubst xschem/%.sch,build/xschem/%.spice,$(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch)))
+	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
+
+function: all
+	signoff sim signoff/modulator.toml function --corner typical
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

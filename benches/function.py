@@ -1,0 +1,24 @@
+# ----------------------------------------------------------------------------
+# function.py   +5 mV conversion of the whole circuit
+# ----------------------------------------------------------------------------
+import sys
+
+from benches import whole
+from measure import bitstream
+
+VIN_MV = 5.0
+TSTOP_US = 250
+SETTLED_US = 27
+
+
+def main():
+    run = whole.run(VIN_MV, 0.0, 0, TSTOP_US, SETTLED_US)
+    mean = bitstream.triangular_mean(run.bits(SETTLED_US * 1e-6, TSTOP_US * 1e-6))
+    print(f"mean_mv = {bitstream.millivolts(mean):.4f}")
+    print(f"power_mw = {run.power_mw():.4f}")
+    print(f"cpu_s_per_clock = {run.cpu_seconds / run.clocks:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# search.py   offset search of the whole circuit, +9 mV bridge offset
+# ----------------------------------------------------------------------------
+import sys
+
+from benches import whole
+from measure import bitstream
+
+OFFSET_MV = 9.0
+TSTOP_US = 392
+SETTLE_US = 10
+WINDOW_US = 100
+
+
+def main():
+    run = whole.run(0.0, OFFSET_MV, 1, TSTOP_US, 0)
+    finished = run.rise("v(done)")
+    start = finished + SETTLE_US * 1e-6
+    if start + WINDOW_US * 1e-6 > TSTOP_US * 1e-6:
+        raise SystemExit(f"the search ended at {finished * 1e6:.1f} us, too late for the residual window")
+    mean = bitstream.triangular_mean(run.bits(start, start + WINDOW_US * 1e-6))
+    print(f"residual_mv = {bitstream.millivolts(mean):.4f}")
+    print(f"code = {run.code(finished)}")
+    print(f"done_us = {finished * 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# whole.py   one transient of the whole circuit on transistors
+# ----------------------------------------------------------------------------
+"""Runs benches/whole_circuit.cir through $SIGNOFF_HEADER and $SIGNOFF_NETLIST.
+
+The controller comes from build/rtl/controller.vvp; ngspice lowers the case of
+a d_cosim path, so the file is linked into the run folder under a plain name.
+"""
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+from measure import bitstream
+
+ROOT = Path(__file__).resolve().parents[1]
+CONTROLLER = ROOT / "build/rtl/controller.vvp"
+SOURCES = {"vsupply": "vdd", "vrefp": 1.35, "vrefn": 0.45, "vvcm": 0.90}
+TRACES = ["v(clk)", "v(bitstream)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+
+class Run:
+    """Traces and figures of one run."""
+
+    def __init__(self, folder, vdd, cpu_seconds, clocks):
+        self.vdd = vdd
+        self.cpu_seconds = cpu_seconds
+        self.clocks = clocks
+        columns = bitstream.read_table(folder / "traces.txt", len(TRACES))
+        self.time = columns[0]
+        self.traces = dict(zip(TRACES, columns[1:]))
+        log = (folder / "ngspice.log").read_text(errors="replace")
+        self.currents = {}
+        for name in SOURCES:
+            found = re.findall(rf"(?m)^i_{name}\s*=\s*(\S+)", log)
+            if len(found) != 1:
+                raise bitstream.BitstreamError(f"the log holds {len(found)} values of i_{name}")
+            self.currents[name] = float(found[0])
+
+    def power_mw(self):
+        """Power delivered by the supply and the three reference sources, averaged."""
+        volts = {name: (self.vdd if level == "vdd" else level) for name, level in SOURCES.items()}
+        return -sum(volts[name] * self.currents[name] for name in SOURCES) * 1e3
+
+    def bits(self, start, stop):
+        """Bits at the falling clock edges between two times."""
+        levels, edges = bitstream.sample(self.time, self.traces["v(clk)"], self.traces["v(bitstream)"], self.vdd / 2)
+        return levels[(edges > start) & (edges < stop)]
+
+    def rise(self, trace):
+        found = bitstream.crossings(self.time, self.traces[trace], self.vdd / 2, falling=False)
+        if found.size == 0:
+            raise bitstream.BitstreamError(f"{trace} never rises")
+        return float(found[0])
+
+    def code(self, at):
+        """The offset code driven into the IP at a time, sign first."""
+        levels = [float(bitstream.np.interp(at, self.time, self.traces[f"v(code{bit})"])) > self.vdd / 2 for bit in range(5)]
+        magnitude = sum(int(level) << bit for bit, level in enumerate(levels[:4]))
+        return -magnitude if levels[4] else magnitude
+
+
+def run(vin_mv, offset_mv, search, tstop_us, power_from_us):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    if not CONTROLLER.is_file():
+        raise SystemExit(f"{CONTROLLER} is missing: run make rtl")
+    link = folder / "controller.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(CONTROLLER)
+
+    measures = [f"meas tran i_{name} avg i({name}) from={power_from_us}u to={tstop_us}u" for name in SOURCES]
+    deck = [
+        "* whole circuit on transistors",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".param vin_mv={vin_mv} offset_mv={offset_mv} search={search}",
+        f".include {ROOT / 'benches/whole_circuit.cir'}",
+        f".save {' '.join(TRACES)} " + " ".join(f"i({name})" for name in SOURCES),
+        ".control",
+        f"tran 1n {tstop_us}u",
+        *measures,
+        f"wrdata traces.txt {' '.join(TRACES)}",
+        ".endc",
+        ".end",
+    ]
+    (folder / "whole.sp").write_text("\n".join(deck) + "\n")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "whole.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix).*$", text)
+    if done.returncode or trouble:
+        raise SystemExit(f"ngspice failed in {folder}: {trouble[0] if trouble else done.returncode}")
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return Run(folder, vdd, cpu, tstop_us / 0.5)

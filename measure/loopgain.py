@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# loopgain.py   loop gain and phase margin by Tian's method
+# ----------------------------------------------------------------------------
+"""Loop gain of a feedback amplifier, measured without opening its DC path.
+
+A net that every loop passes through (an OTA's output) is split in the cell's
+netlist: the listed driver instances move to NET_drv, and a probe joins the two
+halves. The probe is a series voltage source (NET_drv to NET) and a shunt
+current source into NET. Two AC runs give
+
+    Tv = -v(NET_drv) / v(NET)           voltage injected, no current
+    Ti = -i_drv / (i_drv + i_inject)    current injected, no voltage
+
+and the return ratio is T = (Tv Ti - 1) / (Tv + Ti + 2), after M. Tian et al.,
+"Striving for small-signal stability", IEEE Circuits and Devices Magazine,
+2001. For a differential pair of nets the probes are driven in opposite
+(differential mode) or equal (common mode) sense and the sums are used.
+"""
+
+import re
+
+import numpy as np
+
+
+class LoopError(Exception):
+    """The netlist cannot be broken as asked, or the data give no margin."""
+
+
+# ----------------------------------------------------------------------------
+# Netlist surgery
+# ----------------------------------------------------------------------------
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def _node_slots(words):
+    """Indices of the node words of an element line."""
+    kind = words[0][0].lower()
+    if kind == "x":
+        plain = [index for index, word in enumerate(words) if "=" not in word]
+        return plain[1:-1]
+    if kind in "rcvil":
+        return [1, 2]
+    if kind == "m":
+        return [1, 2, 3, 4]
+    raise LoopError(f"{words[0]} is no element that a break can move")
+
+
+def probe_names(net):
+    """Names of the probe's voltage and current sources, and of its driver and load nodes."""
+    tag = re.sub(r"\W", "_", net)
+    return f"vloop_{tag}", f"iloop_{tag}", f"{tag}_drv", f"{tag}_load"
+
+
+def break_nets(text, cell, breaks):
+    """The netlist with each net of breaks split inside .subckt cell.
+
+    breaks maps a net to the instances that stay on its driver side. The probe
+    joins NET_drv to NET_load, and NET_load is tied to NET by a 0 V link, so a
+    port keeps its outside loads on the load side. The probes start with no AC
+    drive; a run sets it by alter (see probe_names).
+    """
+    lines = _logical_lines(text)
+    starts = [index for index, line in enumerate(lines)
+              if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)]
+    if len(starts) != 1:
+        raise LoopError(f"the netlist holds {len(starts)} definitions of .subckt {cell}, not one")
+    start = starts[0]
+    end = next((index for index in range(start + 1, len(lines))
+                if re.match(r"(?i)\s*\.ends\b", lines[index])), None)
+    if end is None:
+        raise LoopError(f".subckt {cell} has no .ends")
+    ports = {word.lower() for word in lines[start].split()[2:] if "=" not in word}
+
+    for net, drivers in breaks.items():
+        wanted = {name.lower(): name for name in drivers}
+        if not wanted:
+            raise LoopError(f"the break of {net} names no driver instance")
+        moved, loads = set(), 0
+        for index in range(start + 1, end):
+            words = lines[index].split()
+            if not words or words[0][0] in "*.":
+                continue
+            slots = [slot for slot in _node_slots(words) if words[slot].lower() == net.lower()]
+            if words[0].lower() in wanted:
+                if not slots:
+                    raise LoopError(f"{words[0]} is not on the net {net}")
+                for slot in slots:
+                    words[slot] = probe_names(net)[2]
+                lines[index] = " ".join(words)
+                moved.add(words[0].lower())
+            elif slots:
+                loads += 1
+        if missing := wanted.keys() - moved:
+            raise LoopError(f".subckt {cell} has no instance {', '.join(sorted(wanted[name] for name in missing))}")
+        if not loads and net.lower() not in ports:
+            raise LoopError(f"nothing is left on the load side of {net}")
+
+    probes = []
+    for net in breaks:
+        source, sink, driven, loaded = probe_names(net)
+        probes += [f"{source} {driven} {loaded} dc 0 ac 0", f"{sink} 0 {loaded} dc 0 ac 0",
+                   f"vlink_{loaded} {loaded} {net} dc 0"]
+    return "\n".join(lines[:end] + probes + lines[end:]) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Return ratio and margin
+# ----------------------------------------------------------------------------
+
+def return_ratio(driven, loaded, driver_current, injected):
+    """T from the two injections, each argument a complex array over frequency.
+
+    driven, loaded: voltages on the driver and load side with the voltage
+    injected; driver_current: current from the driver side into the probe with
+    the current injected; injected: the injected current.
+    """
+    arrays = [np.asarray(part, dtype=complex) for part in (driven, loaded, driver_current, injected)]
+    if len({part.shape for part in arrays}) != 1 or arrays[0].ndim != 1 or arrays[0].size < 2:
+        raise LoopError("the four traces must be one-dimensional, of one length, two points or more")
+    if not all(np.all(np.isfinite(part)) for part in arrays):
+        raise LoopError("a trace holds a value that is not finite")
+    driven, loaded, driver_current, injected = arrays
+    voltage_ratio = -driven / loaded
+    current_ratio = -driver_current / (driver_current + injected)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def margin(frequency, ratio):
+    """(phase margin in degrees, crossover frequency) at the worst downward crossing of |T| = 1."""
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    if frequency.shape != ratio.shape or frequency.ndim != 1 or frequency.size < 2:
+        raise LoopError("frequency and loop gain must be one-dimensional and of one length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))) or np.any(np.diff(frequency) <= 0):
+        raise LoopError("the sweep must be finite and rise in frequency")
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    found = []
+    for index in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
+        share = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
+        where = np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index]))
+        angle = phase[index] + share * (phase[index + 1] - phase[index])
+        found.append((180.0 + angle, where))
+    if not found:
+        raise LoopError("the loop gain never falls through 1 in the sweep")
+    return min(found)

@@ -1,0 +1,76 @@
+# ----------------------------------------------------------------------------
+# offset.py   input offset of the chopped CCIA and integrator 1
+# ----------------------------------------------------------------------------
+"""Post of the offset bench.
+
+The bench runs twice on one mismatch sample: with the bridge balanced (run
+zero) and with a calibration input (run step). Integrator 1 integrates what
+chopping leaves of the offset, so its output ramps; the ramp is read between
+averages over whole chop periods, which removes the chopper's triangle. With
+slope = k (Vin + Vos):
+
+    Vos = Vstep * slope_zero / (slope_step - slope_zero)
+
+The CCIA's DC output in its chopped domain is the average of oap - oan over
+the same whole chop periods of run zero.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import bitstream
+
+STEP_UV = 50.0
+SETTLE_S = 10e-6
+PERIODS = 8
+
+
+def period_average(time, trace, edges, first, count):
+    """Average of trace over count whole chop periods starting at rising chop edge number first."""
+    if first + count >= edges.size:
+        raise bitstream.BitstreamError(f"only {edges.size} chop edges; {first + count + 1} needed")
+    start, stop = edges[first], edges[first + count]
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise bitstream.BitstreamError("too few points inside the averaging window")
+    return float(np.trapezoid(trace[inside], time[inside]) / (time[inside][-1] - time[inside][0])), start
+
+
+def slope(time, output, chop, level, settle=SETTLE_S, periods=PERIODS):
+    """Ramp of the output between two one-period averages, periods apart, after settle."""
+    edges = bitstream.crossings(time, chop, level, falling=False)
+    edges = edges[edges > settle]
+    early, early_at = period_average(time, output, edges, 0, 1)
+    late, late_at = period_average(time, output, edges, periods, 1)
+    return (late - early) / (late_at - early_at)
+
+
+def offset_uv(slope_zero, slope_step, step_uv=STEP_UV):
+    gain = slope_step - slope_zero
+    if not np.isfinite(gain) or gain == 0:
+        raise bitstream.BitstreamError("the calibration step moved nothing")
+    if gain * step_uv < 0:
+        raise bitstream.BitstreamError("the calibration step moved the ramp the wrong way")
+    return step_uv * slope_zero / gain
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    slopes = {}
+    for run in ("zero", "step"):
+        time, outp, outn, chop, oap, oan = bitstream.read_table(folder / f"offset_{run}.txt", 5)
+        slopes[run] = slope(time, outp - outn, chop, vdd / 2)
+        if run == "zero":
+            edges = bitstream.crossings(time, chop, vdd / 2, falling=False)
+            dc, _ = period_average(time, oap - oan, edges[edges > SETTLE_S], 0, PERIODS)
+    print(f"vos_uv = {offset_uv(slopes['zero'], slopes['step']):.3f}")
+    print(f"ccia_dc_mv = {dc * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

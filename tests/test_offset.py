@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# test_offset.py   ramp slope and offset of the offset bench
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from measure import bitstream, offset
+
+PERIOD = 5e-6
+
+
+def _run(ramp, ripple, duration=60e-6, phase=0.3e-6):
+    """An integrator output ramping at ramp V/s with a chopper triangle of ripple V, and its chop clock."""
+    time = np.linspace(0, duration, 60001)
+    cycle = ((time - phase) % PERIOD) / PERIOD
+    triangle = ripple * (1 - 4 * np.abs(cycle - 0.5))
+    chop = np.where(cycle < 0.5, 1.8, 0.0)
+    return time, ramp * time + triangle, chop
+
+
+def test_slope_of_a_known_ramp_ignores_the_triangle():
+    time, output, chop = _run(2.0e3, 0.15)
+    assert offset.slope(time, output, chop, 0.9) == pytest.approx(2.0e3, rel=1e-3)
+    time, output, chop = _run(-2.0e3, 0.15)
+    assert offset.slope(time, output, chop, 0.9) == pytest.approx(-2.0e3, rel=1e-3)
+
+
+def test_offset_from_two_runs_keeps_its_sign():
+    per_uv = 35.6
+    assert offset.offset_uv(per_uv * 20, per_uv * 70) == pytest.approx(20.0)
+    assert offset.offset_uv(per_uv * -20, per_uv * 30) == pytest.approx(-20.0)
+    assert offset.offset_uv(-per_uv * 20, -per_uv * 70, step_uv=-50) == pytest.approx(-20.0)
+
+
+def test_offset_refuses_a_dead_or_reversed_calibration():
+    with pytest.raises(bitstream.BitstreamError):
+        offset.offset_uv(10.0, 10.0)
+    with pytest.raises(bitstream.BitstreamError):
+        offset.offset_uv(10.0, -20.0)
+    with pytest.raises(bitstream.BitstreamError):
+        offset.offset_uv(np.nan, 1.0)
+
+
+def test_period_average_needs_whole_periods():
+    time, output, chop = _run(0.0, 0.1, duration=20e-6)
+    edges = bitstream.crossings(time, chop, 0.9, falling=False)
+    average, _ = offset.period_average(time, output, edges, 0, 2)
+    assert average == pytest.approx(0.0, abs=1e-5)
+    with pytest.raises(bitstream.BitstreamError):
+        offset.period_average(time, output, edges, 0, 10)
+
+
+def test_short_run_fails():
+    time, output, chop = _run(1e3, 0.1, duration=30e-6)
+    with pytest.raises(bitstream.BitstreamError):
+        offset.slope(time, output, chop, 0.9)
