@@ -26,7 +26,8 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc $(wildcard xschem/*.sym)
 	$(XSCHEM) -o build/xschem -N $*.spice $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "xschem wrote no .subckt $* into $@"; rm -f $@; exit 1; }
 
-build/xschem/ccia.spice build/xschem/ota_miller.spice: xschem/chopper.sch
+build/xschem/ccia.spice: xschem/chopper.sch xschem/chopper_output.sch
+build/xschem/ota_miller.spice: xschem/chopper.sch
 
 # ----------------------------------------------------------------------------
 # Controller, compiled for d_cosim
@@ -51,7 +52,7 @@ $(VENV)/done: requirements.txt
 # Runs
 # ----------------------------------------------------------------------------
 # One bench at one corner while designing: make sim BENCH=ccia_noise CORNER=typical
-sim: venv $(patsubst xschem/%.sch,build/xschem/%.spice,$(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch)))
+sim: venv rtl $(patsubst xschem/%.sch,build/xschem/%.spice,$(filter $(CELLS:%=xschem/%.sch),$(wildcard xschem/*.sch)))
 	signoff sim signoff/modulator.toml $(BENCH) --corner $(CORNER)
 
 function: all

@@ -101,7 +101,6 @@ def main(circuit, cell, instance, breaks):
         degrees, crossing = loopgain.margin(frequency, ratio)
         print(f"pm_{mode}_deg = {degrees:.3f}")
         print(f"ugf_{mode}_mhz = {crossing / 1e6:.4f}")
-        print(f"gain_{mode}_db = {20 * np.log10(abs(ratio[0])):.2f}")
     return 0
 
 

@@ -5,9 +5,9 @@
 * signal), offset_mv (bridge offset), search (1 runs the offset search),
 * tstop. The bridge, references and clock are the bench's.
 
-.include spice/integrator1.spice
-.include spice/integrator2.spice
-.include spice/modulator.spice
+.include ../spice/integrator1.spice
+.include ../spice/integrator2.spice
+.include ../spice/modulator.spice
 
 * supply and reference, each through a source impedance
 vsupply vdd_source  0 {vdd}

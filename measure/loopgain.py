@@ -134,7 +134,13 @@ def return_ratio(driven, loaded, driver_current, injected):
 
 
 def margin(frequency, ratio):
-    """(phase margin in degrees, crossover frequency) at the worst downward crossing of |T| = 1."""
+    """(phase margin in degrees, crossover frequency) at the worst downward crossing of |T| = 1.
+
+    The phase is taken from the two points around each crossing alone and the
+    margin wrapped into (-180, 180], so numerical noise far below the crossover,
+    where T of an integrator is a difference of near-equal numbers, cannot add
+    turns to it.
+    """
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
     if frequency.shape != ratio.shape or frequency.ndim != 1 or frequency.size < 2:
@@ -142,13 +148,13 @@ def margin(frequency, ratio):
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(ratio))) or np.any(np.diff(frequency) <= 0):
         raise LoopError("the sweep must be finite and rise in frequency")
     magnitude = np.abs(ratio)
-    phase = np.degrees(np.unwrap(np.angle(ratio)))
     found = []
     for index in np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]:
         share = np.log(magnitude[index]) / (np.log(magnitude[index]) - np.log(magnitude[index + 1]))
         where = np.exp(np.log(frequency[index]) + share * np.log(frequency[index + 1] / frequency[index]))
-        angle = phase[index] + share * (phase[index + 1] - phase[index])
-        found.append((180.0 + angle, where))
+        pair = np.degrees(np.unwrap(np.angle(ratio[index:index + 2])))
+        angle = pair[0] + share * (pair[1] - pair[0])
+        found.append(((180.0 + angle + 180.0) % 360.0 - 180.0, where))
     if not found:
         raise LoopError("the loop gain never falls through 1 in the sweep")
     return min(found)

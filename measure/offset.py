@@ -3,10 +3,11 @@
 # ----------------------------------------------------------------------------
 """Post of the offset bench.
 
-The bench runs twice on one mismatch sample: with the bridge balanced (run
-zero) and with a calibration input (run step). Integrator 1 integrates what
-chopping leaves of the offset, so its output ramps; the ramp is read between
-averages over whole chop periods, which removes the chopper's triangle. With
+The bench runs one transient on one mismatch sample: the bridge balanced
+(segment zero), then a calibration input (segment step), with integrator 1
+reset between them. Integrator 1 integrates what chopping leaves of the
+offset, so its output ramps; the ramp is read between averages over whole
+chop periods, which removes the chopper's triangle. With
 slope = k (Vin + Vos):
 
     Vos = Vstep * slope_zero / (slope_step - slope_zero)
@@ -24,8 +25,9 @@ import numpy as np
 from measure import bitstream
 
 STEP_UV = 50.0
-SETTLE_S = 10e-6
-PERIODS = 8
+ZERO_S = (10e-6, 36e-6)
+STEP_S = (41e-6, 67e-6)
+PERIODS = 3
 
 
 def period_average(time, trace, edges, first, count):
@@ -39,10 +41,10 @@ def period_average(time, trace, edges, first, count):
     return float(np.trapezoid(trace[inside], time[inside]) / (time[inside][-1] - time[inside][0])), start
 
 
-def slope(time, output, chop, level, settle=SETTLE_S, periods=PERIODS):
-    """Ramp of the output between two one-period averages, periods apart, after settle."""
+def slope(time, output, chop, level, window, periods=PERIODS):
+    """Ramp of the output between two one-period averages, periods apart, inside the window."""
     edges = bitstream.crossings(time, chop, level, falling=False)
-    edges = edges[edges > settle]
+    edges = edges[(edges > window[0]) & (edges < window[1])]
     early, early_at = period_average(time, output, edges, 0, 1)
     late, late_at = period_average(time, output, edges, periods, 1)
     return (late - early) / (late_at - early_at)
@@ -60,13 +62,10 @@ def offset_uv(slope_zero, slope_step, step_uv=STEP_UV):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    slopes = {}
-    for run in ("zero", "step"):
-        time, outp, outn, chop, oap, oan = bitstream.read_table(folder / f"offset_{run}.txt", 5)
-        slopes[run] = slope(time, outp - outn, chop, vdd / 2)
-        if run == "zero":
-            edges = bitstream.crossings(time, chop, vdd / 2, falling=False)
-            dc, _ = period_average(time, oap - oan, edges[edges > SETTLE_S], 0, PERIODS)
+    time, outp, outn, chop, oap, oan = bitstream.read_table(folder / "offset.txt", 5)
+    slopes = {name: slope(time, outp - outn, chop, vdd / 2, window) for name, window in (("zero", ZERO_S), ("step", STEP_S))}
+    edges = bitstream.crossings(time, chop, vdd / 2, falling=False)
+    dc, _ = period_average(time, oap - oan, edges[(edges > ZERO_S[0]) & (edges < ZERO_S[1])], 0, PERIODS)
     print(f"vos_uv = {offset_uv(slopes['zero'], slopes['step']):.3f}")
     print(f"ccia_dc_mv = {dc * 1e3:.4f}")
     return 0

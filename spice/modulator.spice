@@ -19,8 +19,8 @@ xoffset vdd vss code[4] code[3] code[2] code[1] code[0] chop_p refp refn vcm
 xdac vdd vss bitstream chop_p dac_phase refp refn vcm dacp dacn feedback_dac
 
 * loop filter
-xint1 vdd vss ccia_outp ccia_outn int1_outp int1_outn chop_p chopb_p vcm ibias_ota1 integrator1
-xint2 vdd vss int1_outp int1_outn int2_outp int2_outn vcm ibias_ota2 integrator2
+xint1 vdd vss ccia_outp ccia_outn int1_outp int1_outn chop_p chopb_p vcm ibias_ota1 reset integrator1
+xint2 vdd vss int1_outp int1_outn int2_outp int2_outn vcm ibias_ota2 reset integrator2
 
 * quantizer; the chain ahead of it inverts three times, so its inputs are crossed
 xquant vdd vss int2_outn int2_outp clk_q bitstream bitstream_b quantizer

@@ -196,3 +196,13 @@ def test_runner_matches_the_analytic_margin(tmp_path):
     assert float(figures["pm_dm_deg"]) == pytest.approx(expected, abs=0.5)
     assert float(figures["pm_cm_deg"]) == pytest.approx(expected, abs=0.5)
     assert float(figures["ugf_dm_mhz"]) == pytest.approx(frequency[at] / 1e6, rel=0.02)
+
+
+def test_margin_ignores_noise_far_below_the_crossover():
+    frequency = np.logspace(0, 10, 4001)
+    ratio = 1e4 / ((1 + 1j * frequency / 1e3) * (1 + 1j * frequency / 3e7))
+    clean, _ = loopgain.margin(frequency, ratio)
+    noisy = ratio.copy()
+    noisy[:40] *= np.exp(1j * np.linspace(0, 7 * np.pi, 40))
+    assert loopgain.margin(frequency, noisy)[0] == pytest.approx(clean, abs=1e-9)
+    assert 0 < clean < 180

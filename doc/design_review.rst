@@ -1,0 +1,122 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review findings of the plan and what covers them
+.. ----------------------------------------------------------------------------
+
+====================
+Design review
+====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by working concrete cases through it,
+and again later from the plan and the specification alone. The table lists
+every finding with its failing case, its severity, the fix taken, and the
+bench, row or run that covers it. Rows named in the last column are rows of
+the sign-off configuration; a row still open stands in the pending list with
+its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - CCIA DC point: with 1 mV of OTA offset and only capacitors on the
+       virtual grounds, the operating point runs the OTA open loop and its
+       output sits on a rail; a static-chop operating point also stores the
+       bridge voltage on Cin.
+     - high
+     - Level-shifted pseudo-resistor DC feedback from each OTA output to its
+       virtual ground. Reset joins the Cin input plates and ties each
+       virtual ground to its own level-shifted output, so the OTA sits at
+       unity gain in reset (tying the virtual grounds to a fixed vcmi, as
+       first planned, leaves the OTA open loop). Every transient bench takes
+       its operating point in reset.
+     - Offset bench, ``ccia_dc`` row (chopped-domain DC output of every
+       sample within 20 mV). Pending: the slow_cold run from supply ramp
+       through reset and search, and the long model run at fast_hot.
+   * - 2
+     - Chop edges timed from the clock: with te = 40 ns and td = 60 ns the
+       CCIA had 20 to 80 ns to settle the DAC return before the output
+       chopper flipped it; the residue folds to 22 to 190 nV/rtHz.
+     - high
+     - The phase generator retimes chop on the te-delayed falling edge (the
+       RZ start), then adds a ratiometric td, 85 to 150 ns, leaving at least
+       100 ns before the next DAC phase.
+     - ``phase_gap_rz``, ``phase_gap_dac``, ``phase_te``,
+       ``phase_dac_width``, ``phase_nonoverlap`` rows. Pending: the model's
+       ``qnoise_rz`` row with the measured gaps.
+   * - 3
+     - Integrator 1 chopped at the OTA's pins: its output slews by twice the
+       state at each edge and loses 1.4 to 3.3% of it, which folds shaped
+       noise into the band.
+     - high
+     - ota_miller is chopped around its first stage only; the Miller loop and
+       the integrator output never reverse.
+     - ``integrator1_eps`` row (state lost per edge, at most 0.1%).
+       Pending: eps carried into the model's SNDR and folded-noise runs.
+   * - 4
+     - Integrator swings scaled for a clean 10 mV input: with ripple and
+       residual, integrator 2 needs +0.84 V where a folded cascode has
+       +0.3 V.
+     - high
+     - Both integrators scaled for 0.75 VDFS of instantaneous input
+       (R1 C1 = 0.32 us, R2 C2 = 2.4 us).
+     - ``integrator1_swing`` and ``integrator2_swing`` rows, whose slow_cold
+       figures are the model's clip levels. Pending: the ``sndr`` row.
+   * - 5
+     - Search decisions on four chop periods err by up to 0.17 to 0.25 mV, so
+       a +10 mV bridge can end at -0.50 to -0.56 mV.
+     - medium
+     - Each decision uses a triangular window of eight chop periods (two
+       boxcars of 40 clocks) compared with half an LSB.
+     - ``residual_transistors`` row (search bench, +9 mV). Pending:
+       ``residual_model`` at -10, 0 and +10 mV, and the controller's
+       self-checking bench sweeping offsets near (k + 1/2) LSB.
+   * - 6
+     - Input chopper at the bridge common mode: at 1.62 V and -40 C a
+       standard transmission gate at 0.81 V has under 50 mV of overdrive and
+       +5 mV reads 4.76 mV.
+     - medium
+     - LVT transmission gates, the NMOS body on the bridge side, W 20/40 um.
+     - ``chopper_ron`` row (worst over 0.7 to 1.0 V, 390 Ohm at slow_cold).
+       Pending: ``function`` and ``agreement`` at slow_cold.
+   * - 7
+     - CI time: about 420 MOSFETs and 250 time points a period give 0.6 to
+       1.3 s of ngspice a period, more than the first budget.
+     - medium
+     - One transistor run per corner serves the function, power and
+       agreement rows.
+     - The function bench prints ``cpu_s_per_clock``; section 2 records it
+       with the CI wall time.
+   * - 8
+     - Cfb chopped at its virtual-ground end: each chop edge moves the output
+       by 2 G Vin in the same direction (114 mV at 5 mV), so the CCIA
+       integrates and leaves its range in five edges; static .ac, .noise and
+       loop benches still pass.
+     - high
+     - The output chopper follows the OTA outputs, so Cfb and the DC feedback
+       sit wholly in the chopped domain and no chopper touches Cfb.
+     - ``ccia_chopped_gain`` row (gain with chopping running, from a 5 mV
+       step), and the function rows.
+   * - 9
+     - The bridge resistance slows the DAC return: Cin through 1.5 kOhm adds a
+       slow pole, 1% of the pulse remains at the chop edge and the reversed
+       tail folds to about 13 nV/rtHz; a model with tau_in only in the
+       signal path shows under 1 nV/rtHz.
+     - high
+     - Measured with the bridge and the input chopper connected: 22 ns with
+       100 fF units. The unit became 50 fF (ratios kept), giving 12.8 ns.
+     - ``ccia_settle`` row (slowest time constant, at most 21.4 ns so that
+       seven fit in 150 ns). Pending: the model's DAC path taking that tail.
+
+2. CPU time
+===========
+
+The seconds of ngspice per clock period of the whole circuit and the CI wall
+time are recorded here with the run that measured them.

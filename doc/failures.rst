@@ -1,0 +1,156 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst   design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=====================
+Design failures
+=====================
+
+Each entry names what failed, why, and what was changed. Figures are from
+schematic simulations at the corner named, run with ``make sim``.
+
+1. Front end
+============
+
+1.1 Virtual grounds at 0.10 V in the operating point
+   The pseudo-resistors of the DC feedback are above 1e13 Ohm, so the
+   junction leakage of a reset switch whose body sat on vss (ngspice's gmin
+   across each junction, about 1e-12 S) pulled both virtual grounds from
+   0.19 V to 0.10 V. Every junction on a virtual ground now faces its own
+   level-shifted node: the pseudo-resistor wells sit on their sources and the
+   reset switches are tees with the p-well on the middle node.
+
+1.2 CCIA noise of 33 nV/rtHz in the first cut
+   Flicker noise of the NMOS fold sinks (W 24, L 1) dominated at 200 kHz,
+   where the choppers are static in .noise. The sinks became 4/4 um units and
+   the input pair 400/0.25 um; the figure is 15.1 nV/rtHz at typical.
+
+1.3 CCIA output common mode at 0.54 V, then collapsing under swing
+   The CMFB tail was in triode; after resizing, the weak-inversion sensing
+   pairs saturated beyond about 0.1 V of differential swing at slow_cold and
+   the common mode fell to 0.71 V. The common mode is now sensed from the
+   level-shifted outputs through 1 MOhm poly resistors with two capacitor
+   units from the outputs, and compared by a PMOS pair with a replica follower
+   of vcm.
+
+1.4 CCIA loop gain of 1.3 dB in the loop bench
+   The common-mode sense node was held only by a pseudo-resistor, and the
+   operating point of the AC run converged with it 35 mV off and the outputs
+   near 1.6 V. The resistive DC path of 1.3 fixed it; the figures no longer
+   move with gmin from 1e-13 to 1e-11 or with the KLU solver.
+
+1.5 Slow settling of the DAC return with 100 fF capacitor units
+   With the bridge (1 kOhm a side) and the input chopper connected, Cin adds a
+   slow pole: the slowest time constant after a DAC return was 22.0 ns and
+   1.5% of the pulse was left at 85 ns, so the chop edge would reverse a tail
+   of every fifth pulse. The unit is now 50 fF with every ratio kept (VDFS and
+   the offset LSB unchanged): 12.8 ns at typical, noise 14.9 against
+   14.2 nV/rtHz, unit mismatch 0.094% against 0.066%.
+
+1.6 Output chopper body junctions
+   The chopper cell keeps each NMOS body on its input side, which suits the
+   bridge. In the CCIA's output chopper an open crossed gate then has a body
+   junction between the two OTA outputs, which conducts once they differ by
+   about 0.45 V at 85 C and cut the fast_hot swing to 0.22 V a side. The
+   output chopper is now its own cell (chopper_output) with the bodies on vss.
+
+1.7 Fold sinks 26 mV above saturation, offset DAC gates overlapping
+   MB5 was lengthened to L 3 (0.1 V of margin at every corner). The offset
+   DAC's NAND drivers were slow into their gate loads and let the gates
+   overlap by 70 ps at a chop edge; larger drivers fixed it.
+
+2. Integrators
+==============
+
+2.1 Loop bench operating point latched at 0 V
+   Inductors from each OTA output to its virtual ground, meant as the bench's
+   DC feedback, closed a positive common-mode loop through the input pair. The
+   benches now feed back the differential part only, through controlled
+   sources and 1e9 H.
+
+2.2 ota_folded phase margin of 23 degrees at 48 MHz
+   The summing-node capacitance of a W 20 / L 1 input pair, with R2 in
+   parallel with Rz, made a feedback pole near 9 MHz, and the output load was
+   small. The pair became W 6 / L 0.5 and each output got 0.58 pF of MIM:
+   58 to 60 degrees at every corner.
+
+2.3 ota_folded output common mode at 0.22 V at slow_cold, then 55 mV low
+   The PMOS cascode bias left the top sources 0.18 V, in triode; MB5 and MB6
+   were lengthened to L 3. The L 2 sinks mirrored an L 1 diode and carried
+   6.8 uA instead of 5 uA; every NMOS mirror is now L 2.
+
+2.4 ota_miller phase margin of 41 degrees
+   The Miller capacitor (1 pF) and its zero resistor (1.3 kOhm) were too
+   small and the CMFB diode carried large gates: now 1.6 pF, 3.0 kOhm and
+   smaller loads, 77 degrees differential and 78 common mode.
+
+2.5 State lost per chop edge of 0.093% at fast_hot
+   The charge on the input pair's gates and the first stage's finite gain take
+   a share of the state at every edge. A W 10 / L 0.5 pair, L 2 loads and
+   2 MOhm sense resistors bring it to 0.060%.
+
+2.6 No operating point for the integrators in the whole circuit
+   An active-RC integrator has no DC feedback, so the operating point of the
+   whole circuit put the integrators against a rail. Each integrating
+   capacitor is now shorted by an NMOS switch while reset is high, so every run
+   starts from the common mode.
+
+3. Bias and timing
+==================
+
+3.1 Bias stuck at 0.17 uA at slow_cold
+   The first start-up device shorted the two core gates and its pull-down was
+   too weak. It now injects from vdd into the reference node, and the
+   pull-down is four units.
+
+3.2 Mirror and diode headroom
+   A core PMOS of 8/2 um left the diode side at 0.29 V at slow_cold, and the
+   phase generator's 16/4 um diode left its ibias pin at 0.28 V. They are now
+   40/2 um and 32/4 um. A PMOS of W 0.42, L 20 is outside the kit's model
+   (Pclm not positive) and became W 0.5.
+
+3.3 Quantizer offset towards its previous decision
+   The NAND latch loaded the two StrongARM nodes differently with its state,
+   so +1 mV after a -1 mV decision did not flip the output. Both nodes now
+   drive identical inverters.
+
+3.4 te and non-overlap spread over corners
+   Ramp-sensing inverters that also drove the next resistor gave te = 47 ns
+   and a 245.3 ns pulse at slow_cold; two identical inverting stages give
+   250.0 ns at every corner. A symmetric sense inverter gave a 4.1 to 11.3 ns
+   non-overlap; PMOS-heavy ones give 6.9 to 8.5 ns.
+
+3.5 dac_phase glitch when the loop goes idle
+   With the run flip-flop clocked by the te-delayed edge, the gate opened
+   before the flip-flop output changed and dac_phase glitched to 1.65 V at
+   slow_cold. The flip-flop is clocked halfway through te.
+
+3.6 Feedback DAC return to vcm in 14.3 ns at slow_cold
+   The vcm switches became LVT W 8/16 and the reference switches W 4/8:
+   4.2 ns.
+
+3.7 td spread
+   A plain bias-starved delay would spread about 1.9 times from slow_cold to
+   fast_hot, more than the 85 to 150 ns window allows. td is ratiometric: the
+   ramp, fed by the bias current, is compared with the same current through a
+   resistor, so it depends on a resistor and a capacitor only.
+
+4. Whole circuit
+================
+
+4.1 10.5 s of ngspice per clock period
+   The first whole-circuit run took 10.5 s a clock: the transient step of
+   1 ns also capped the internal step, the gear method and the sparse solver
+   were in use, and the two DACs held 260 MOSFETs of logic. The whole-circuit
+   decks now run trap with KLU and a 10 ns print step.
+
+4.2 Loop margin off by 360 degrees
+   The loop-gain measurement unwrapped the phase from 1 Hz, where the return
+   ratio of an integrator is a difference of nearly equal numbers; at
+   fast_hot it read -299.6 degrees for a margin near 60. The phase is now
+   taken from the two points around each crossing and the margin wrapped.
+
+4.3 Controller run twice in one ngspice session
+   The offset bench first ran its calibration as a second transient after
+   ``reset``; Icarus refuses to restart a finished simulation ("This VVP
+   simulation has already run"), so both segments now share one transient.

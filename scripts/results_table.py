@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results_table.py   README results table from a sign-off run
+# ----------------------------------------------------------------------------
+"""Rewrites the README's results table from a finished `signoff run`.
+
+    python3 scripts/results_table.py build/signoff/modulator "signoff run of 2026-12-19"
+
+Every row of the configuration is listed with its limit, its worst figure and
+where that was, its status, and what the figure was simulated on.
+"""
+
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+MODEL_BENCHES = ("model", "model_search", "model_inl")
+LOGIC_BENCHES = ("logic_bench", "logic_reset", "logic_flow")
+
+
+def rows(config):
+    found = []
+    for path in (config, ROOT / tomllib.loads(config.read_text())["include"]):
+        found += tomllib.loads(path.read_text()).get("spec", [])
+    return found
+
+
+def limit(row):
+    low, high, unit = row.get("min"), row.get("max"), row.get("unit", "")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g} {unit}"
+    if low is not None:
+        return f"at least {low:g} {unit}"
+    if high is not None:
+        return f"at most {high:g} {unit}"
+    return "printed only"
+
+
+def source(row):
+    bench = row["figure"].split(".")[0]
+    if bench in MODEL_BENCHES:
+        return "model"
+    if bench in LOGIC_BENCHES:
+        return "logic"
+    return "transistors, schematic"
+
+
+def table(folder, run):
+    report = json.loads((folder / "report.json").read_text())
+    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    values = {}
+    with open(folder / "spec/values.csv") as stream:
+        for entry in csv.DictReader(stream):
+            values.setdefault(entry["row"], []).append(entry)
+    config = ROOT / "signoff" / f"{report['name']}.toml"
+    lines = [f"Figures of {run} (verdict SIGNOFF {report['verdict']}), written by scripts/results_table.py.",
+             "", "| Row | Limit | Worst | Where | Status | Simulated on |", "|---|---|---|---|---|---|"]
+    for row in rows(config):
+        item = items.get(row["name"], {})
+        found = values.get(row["name"], [])
+        if found and item:
+            worst = next((entry for entry in found if entry["where"] in item.get("text", "")), found[0])
+            number = re.search(r"^(\S+)", item.get("text", ""))
+            figure, where = (number[1] if number else worst["value"]), worst["where"]
+        else:
+            figure, where = "", ""
+        status = "stretch, printed" if row.get("stretch") else "met" if item.get("status") == "pass" else "open" if item.get("pending") else "not met" if item else "not run"
+        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status} | {source(row) if found else ''} |")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: results_table.py RUN_FOLDER 'name of the run'")
+    folder, run = Path(sys.argv[1]), sys.argv[2]
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        sys.exit("README.md has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    readme.write_text(f"{head}{BEGIN}\n{table(folder, run)}{END}{tail}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
