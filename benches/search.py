@@ -7,9 +7,9 @@ from benches import whole
 from measure import bitstream
 
 OFFSET_MV = 9.0
-TSTOP_US = 392
+TSTOP_US = 312
 SETTLE_US = 10
-WINDOW_US = 100
+WINDOW_US = 50
 
 
 def main():
