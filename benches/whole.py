@@ -56,10 +56,9 @@ class Run:
         return float(found[0])
 
     def code(self, at):
-        """The offset code driven into the IP at a time, sign first."""
+        """(sign, magnitude) of the offset code driven into the IP at a time."""
         levels = [float(bitstream.np.interp(at, self.time, self.traces[f"v(code{bit})"])) > self.vdd / 2 for bit in range(5)]
-        magnitude = sum(int(level) << bit for bit, level in enumerate(levels[:4]))
-        return -magnitude if levels[4] else magnitude
+        return int(levels[4]), sum(int(level) << bit for bit, level in enumerate(levels[:4]))
 
 
 def run(vin_mv, offset_mv, search, tstop_us, power_from_us):
