@@ -118,5 +118,27 @@ its reason.
 2. CPU time
 ===========
 
-The seconds of ngspice per clock period of the whole circuit and the CI wall
-time are recorded here with the run that measured them.
+The review's budget assumed 0.6 to 1.3 s of ngspice per clock period for
+about 420 MOSFETs. The first cut holds about 370 MOSFETs after the DACs were
+redrawn (section 4.1 of the design failures), and the table gives what the
+function bench printed as ``cpu_s_per_clock`` in the ``.ci/run`` of commit
+d550ba7 on a clean clone, where eight ngspice runs shared eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - s of ngspice per clock period
+   * - typical
+     - 2.42
+   * - slow_cold
+     - 4.23
+   * - fast_hot
+     - 2.42
+
+The first whole-circuit run, before the solver settings and the DACs were
+changed, took 10.5 s a period. That CI run took 2,086 s of wall time (34.8
+minutes) with an empty HOME, of which the search bench (624 periods at
+typical, started after the 30 offset samples) was the last to finish. It is
+above the 30 minute aim and under the 40 minutes at which the plan shortens
+run lengths, so every run keeps its length.

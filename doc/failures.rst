@@ -59,6 +59,21 @@ schematic simulations at the corner named, run with ``make sim``.
    DAC's NAND drivers were slow into their gate loads and let the gates
    overlap by 70 ps at a chop edge; larger drivers fixed it.
 
+1.8 Offset DAC settling through a common-mode tail
+   With PMOS-only switches the two plates of a group move at slightly
+   different rates, and that difference can drain only through the tap string
+   (15 to 20 ns). The first sizing settled a chop edge to 0.1% in 78 ns at
+   slow_cold; shared switches of W 20 um and group switches of 1.5, 2, 4 and
+   7 um bring it to 40 to 49 ns. The first buffer skew also left no gap
+   between the code switches on a code change; a longer NMOS in the first
+   inverter gives at least 0.10 ns.
+
+1.9 Feedback DAC make delay unequal at the two ends of the pulse
+   A 1.5 um NAND pull-up into 24 um of enable gates made the end of the pulse
+   1.0 ns late against 0.56 ns at its start at slow_cold, which shortens the
+   pulse. Wider NAND and NOR pull-ups and vcm drivers give 0.62 and 0.80 ns,
+   and the equivalent pulse width is 249.97 ns.
+
 2. Integrators
 ==============
 
@@ -142,7 +157,10 @@ schematic simulations at the corner named, run with ``make sim``.
    The first whole-circuit run took 10.5 s a clock: the transient step of
    1 ns also capped the internal step, the gear method and the sparse solver
    were in use, and the two DACs held 260 MOSFETs of logic. The whole-circuit
-   decks now run trap with KLU and a 10 ns print step.
+   decks now run trap with KLU and a 10 ns print step, and the DACs were
+   redrawn with 86 MOSFETs (shared polarity and non-overlap in the offset
+   DAC, single-polarity stacks in the feedback DAC). A 12 us run of the whole
+   circuit went from 102.6 s to 63.0 s of CPU with the same supply current.
 
 4.2 Loop margin off by 360 degrees
    The loop-gain measurement unwrapped the phase from 1 Hz, where the return

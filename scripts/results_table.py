@@ -25,7 +25,7 @@ LOGIC_BENCHES = ("logic_bench", "logic_reset", "logic_flow")
 
 def rows(config):
     found = []
-    for path in (config, ROOT / tomllib.loads(config.read_text())["include"]):
+    for path in (ROOT / tomllib.loads(config.read_text())["include"], config):
         found += tomllib.loads(path.read_text()).get("spec", [])
     return found
 
@@ -66,7 +66,7 @@ def table(folder, run):
         if found and item:
             worst = next((entry for entry in found if entry["where"] in item.get("text", "")), found[0])
             number = re.search(r"^(\S+)", item.get("text", ""))
-            figure, where = (number[1] if number else worst["value"]), worst["where"]
+            figure, where = f"{float(number[1] if number else worst['value']):.4g}", worst["where"]
         else:
             figure, where = "", ""
         status = "stretch, printed" if row.get("stretch") else "met" if item.get("status") == "pass" else "open" if item.get("pending") else "not met" if item else "not run"

@@ -35,8 +35,53 @@ successive-approximation search at start-up.
 Every figure below comes from the sign-off run named in the table's first
 line. Transistor figures are simulated on the schematic netlists with
 estimated wire loads; no block is drawn yet, and the model is not built yet.
+The noise density is an estimate from .noise with the choppers held static,
+since ngspice has no periodic noise analysis.
 
 <!-- results: begin -->
+Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit d550ba7 (verdict SIGNOFF OPEN), written by scripts/results_table.py.
+
+| Row | Limit | Worst | Where | Status | Simulated on |
+|---|---|---|---|---|---|
+| noise_density | at most 30 nV/rtHz | 17.15 nV/rtHz | fast_hot | met | transistors, schematic |
+| offset | -100 to 100 uV | -48.54 uV | slow_cold, 3sigma of 10 samples | met | transistors, schematic |
+| residual_transistors | -0.5 to 0.5 mV | -0.054 mV | typical | met | transistors, schematic |
+| residual_model | -0.5 to 0.5 mV |   |  | open |  |
+| offset_span | at least 10.5 mV | 11.25 mV | fast_hot | met | transistors, schematic |
+| qnoise_rz | at most 9.48 nV/rtHz |   |  | open |  |
+| qnoise_dac_phase | printed only |   |  | stretch, printed |  |
+| sndr | at least 72 dB |   |  | open |  |
+| power | at most 2.5 mW | 0.9849 mW | typical | met | transistors, schematic |
+| agreement | -1 to 1 % FS |   |  | open |  |
+| inl | at most 50 ppm FS |   |  | stretch, printed |  |
+| function_typical | 4.75 to 5.25 mV | 4.975 mV | typical | met | transistors, schematic |
+| function | 4.75 to 5.25 mV | 4.941 mV | slow_cold | met | transistors, schematic |
+| ccia_pm | at least 50 deg | 106.6 deg | fast_hot | met | transistors, schematic |
+| ccia_cm_pm | at least 45 deg | 67.8 deg | fast_hot | met | transistors, schematic |
+| integrator1_pm | at least 50 deg | 71.07 deg | fast_hot | met | transistors, schematic |
+| integrator1_cm_pm | at least 45 deg | 60.11 deg | fast_hot | met | transistors, schematic |
+| integrator2_pm | at least 50 deg | 58.28 deg | slow_cold | met | transistors, schematic |
+| integrator2_cm_pm | at least 45 deg | 71.5 deg | fast_hot | met | transistors, schematic |
+| startup_current | at least 2 uA | 6.942 uA | slow_cold | met | transistors, schematic |
+| startup_time | at most 20 us | 0 us | typical | met | transistors, schematic |
+| logic_bench | at most 0  |   |  | open |  |
+| logic_reset | at most 0  |   |  | open |  |
+| logic_setup_slack | at least 0  |   |  | open |  |
+| logic_hold_slack | at least 0  |   |  | open |  |
+| logic_route | at most 0  |   |  | open |  |
+| phase_gap_rz | 85 to 150 ns | 90.06 ns | fast_hot | met | transistors, schematic |
+| phase_gap_dac | at least 100 ns | 105.5 ns | slow_cold | met | transistors, schematic |
+| phase_te | 20 to 40 ns | 21.56 ns | fast_hot | met | transistors, schematic |
+| phase_dac_width | 247.5 to 252.5 ns | 250.1 ns | typical | met | transistors, schematic |
+| phase_nonoverlap | 5 to 10 ns | 8.541 ns | slow_cold | met | transistors, schematic |
+| quantizer_delay | at most 15 ns | 3.192 ns | slow_cold | met | transistors, schematic |
+| chopper_ron | at most 500 Ohm | 389.9 Ohm | slow_cold | met | transistors, schematic |
+| ccia_settle | at most 21.4 ns | 11.41 ns | slow_cold | met | transistors, schematic |
+| ccia_dc | -20 to 20 mV | 3.727 mV | fast_hot sample 2 | met | transistors, schematic |
+| ccia_chopped_gain | -13.1 to -9.7 V/V | -10.3 V/V | fast_hot | met | transistors, schematic |
+| integrator1_eps | at most 0.1 % | 0.05953 % | fast_hot | met | transistors, schematic |
+| integrator1_swing | at least 0.35 V | 0.5167 V | slow_cold | met | transistors, schematic |
+| integrator2_swing | at least 0.25 V | 0.4447 V | slow_cold | met | transistors, schematic |
 <!-- results: end -->
 
 ## Tools
