@@ -2,11 +2,11 @@
 * ccia_loop.cir   CCIA with bridge and integrator 1 load, chop static
 * ----------------------------------------------------------------------------
 
-* supply, references and bias sink
+* supply, references and the bias cell
 vsupply vdd        0 {vdd}
 vvcm    vcm_source 0 0.9
 rvcm    vcm_source vcm 100
-ibias   ibias      0 10u
+xbias   vdd 0 ibias spare_ota1 spare_ota2 spare_phase bias
 
 * bridge, 1 kOhm a side at a common mode of vdd/2
 vbridge bridge 0 {vdd/2}

@@ -5,12 +5,12 @@
 * chopper is placed on its own, once in each phase. A parked CCIA is placed as
 * well, because the chopper subcircuit comes with its netlist.
 
-* supply, references and bias sink
+* supply, references and the bias cell
 vsupply   vdd        0 {vdd}
 vhigh     high       0 {vdd}
 vvcm      vcm_source 0 0.9
 rvcm      vcm_source vcm 100
-ibias     ibias      0 10u
+xbias     vdd 0 ibias spare_ota1 spare_ota2 spare_phase bias
 
 * a side at the swept common mode, 1 uA drawn from every b terminal
 vcommon   common 0 0.85

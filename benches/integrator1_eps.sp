@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 .include spice/integrator1.spice
 
-* supply, common mode and bias sink
+* supply, common mode and the bias cell
 vsupply vdd        0 {vdd}
 vvcm    vcm_source 0 0.9
 rvcm    vcm_source vcm 50
-ibias1  ibias_ota1 0 10u
+xbias   vdd 0 spare_ccia ibias_ota1 spare_ota2 spare_phase bias
 
 * chop and chopb, static up to 5 us, then 200 kHz with 1 ns edges and 5 ns gaps
 vchop   chop_source  0 pulse({vdd} 0 5u 1n 1n 2.505u 5u)

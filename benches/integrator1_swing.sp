@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 .include spice/integrator1.spice
 
-* supply, common mode and bias sink
+* supply, common mode and the bias cell
 vsupply vdd        0 {vdd}
 vvcm    vcm_source 0 0.9
 rvcm    vcm_source vcm 50
-ibias1  ibias_ota1 0 10u
+xbias   vdd 0 spare_ccia ibias_ota1 spare_ota2 spare_phase bias
 
 * choppers held in the chop phase
 vchop   chop_source  0 {vdd}

@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 .include ../spice/integrator2.spice
 
-* supply, common mode and bias sink
+* supply, common mode and the bias cell
 vsupply vdd         0 {vdd}
 vvcm    vcm_source  0 0.9
 rvcm    vcm_source  vcm 50
-ibias2  ibias_ota2  0 10u
+xbias   vdd 0 spare_ccia spare_ota1 ibias_ota2 spare_phase bias
 
 * integrator 1 output, 1.5 kOhm per side as near 25 MHz
 vint1   int1_source 0 0.9

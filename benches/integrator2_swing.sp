@@ -3,11 +3,11 @@
 * ----------------------------------------------------------------------------
 .include spice/integrator2.spice
 
-* supply, common mode and bias sink
+* supply, common mode and the bias cell
 vsupply vdd        0 {vdd}
 vvcm    vcm_source 0 0.9
 rvcm    vcm_source vcm 50
-ibias2  ibias_ota2 0 10u
+xbias   vdd 0 spare_ccia spare_ota1 ibias_ota2 spare_phase bias
 
 * DC amplifier of gain -1 around the integrator. 10 MOhm from the source and
 * 10 MOhm from each output back to the input hold the operating point with

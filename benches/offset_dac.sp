@@ -7,7 +7,7 @@
 * and every average covers whole chop periods. With code 0 the plates must
 * stay at vcm through every chop edge, so code0_uv reads zero.
 
-* supply, references and bias sink
+* supply, references and the bias cell
 vsupply  vdd         0 {vdd}
 vvcm     vcm_source  0 0.9
 rvcm     vcm_source  vcm 50
@@ -15,7 +15,7 @@ vrefp    refp_source 0 1.35
 rrefp    refp_source refp 50
 vrefn    refn_source 0 0.45
 rrefn    refn_source refn 50
-ibias    ibias       0 10u
+xbias    vdd 0 ibias spare_ota1 spare_ota2 spare_phase bias
 
 * bridge, 1 kOhm a side, 5 mV step from 21 us to 36 us
 vbridgep bridgep 0 pwl(0 {vdd/2} 21u {vdd/2} 21.002u {vdd/2+2.5m} 36u {vdd/2+2.5m} 36.002u {vdd/2})

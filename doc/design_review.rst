@@ -111,7 +111,8 @@ its reason.
        signal path shows under 1 nV/rtHz.
      - high
      - Measured with the bridge and the input chopper connected: 22 ns with
-       100 fF units. The unit became 50 fF (ratios kept), giving 12.8 ns.
+       100 fF units. The unit became 50 fF (ratios kept), giving 6.7 to
+       13.9 ns over the three corners.
      - ``ccia_settle`` row (slowest time constant, at most 21.4 ns so that
        seven fit in 150 ns). Pending: the model's DAC path taking that tail.
 
