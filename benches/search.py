@@ -7,9 +7,9 @@ from benches import whole
 from measure import bitstream
 
 OFFSET_MV = 9.0
-TSTOP_US = 312
-SETTLE_US = 10
-WINDOW_US = 50
+TSTOP_US = 286
+SETTLE_US = 5
+WINDOW_US = 40
 
 
 def main():

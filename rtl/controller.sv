@@ -5,7 +5,7 @@
 
 module controller #(
   parameter int HOLD_CLOCKS  = 10,  // CCIA reset after rst_n, one chop period
-  parameter int FIRST_SETTLE = 40,  // loop start-up before the first decision
+  parameter int FIRST_SETTLE = 20,  // loop start-up before the first decision
   parameter int STEP_SETTLE  = 10,  // one chop period after each code change
   parameter int HALF_WINDOW  = 40,  // M: the window is two boxcars of M clocks
   parameter int HALF_LSB     = 36   // LSB/2 = 0.0222 of VDFS, times M*M
