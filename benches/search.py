@@ -20,7 +20,7 @@ def main():
         raise SystemExit(f"the search ended at {finished * 1e6:.1f} us, too late for the residual window")
     mean = bitstream.triangular_mean(run.bits(start, start + WINDOW_US * 1e-6))
     print(f"residual_mv = {bitstream.millivolts(mean):.4f}")
-    sign, magnitude = run.code(finished)
+    sign, magnitude = run.code(start)
     print(f"code_sign = {sign}")
     print(f"code_magnitude = {magnitude}")
     print(f"done_us = {finished * 1e6:.2f}")

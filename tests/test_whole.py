@@ -1,0 +1,62 @@
+# ----------------------------------------------------------------------------
+# test_whole.py   readings of a whole-circuit run
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import whole
+from measure import bitstream
+
+CURRENTS = {"vsupply": -0.5e-3, "vrefp": -36e-6, "vrefn": 36e-6, "vvcm": 0.0}
+
+
+def _folder(tmp_path, currents=CURRENTS, code_switch=1e-6):
+    """A run folder with a 4 MHz-sampled 2 MHz clock, a bitstream of +1, and code lines 13 then 12 (sign set)."""
+    time = np.arange(0, 3e-6, 5e-9)
+    clock = np.where(time % 500e-9 < 250e-9, 1.8, 0.0)
+    bit = np.full(time.size, 1.8)
+    done = np.where(time >= code_switch, 1.8, 0.0)
+    magnitude = np.where(time < code_switch, 13, 12)
+    codes = [np.where((magnitude >> k) & 1, 1.8, 0.0) for k in range(4)]
+    columns = [clock, bit, done, np.full(time.size, 1.8), codes[3], codes[2], codes[1], codes[0]]
+    table = np.column_stack([part for column in columns for part in (time, column)])
+    np.savetxt(tmp_path / "traces.txt", table)
+    (tmp_path / "ngspice.log").write_text("".join(f"i_{name} = {value:e} from= 1e-06 to= 3e-06\n" for name, value in currents.items()))
+    return tmp_path
+
+
+def test_power_is_delivered_power_with_its_sign(tmp_path):
+    run = whole.Run(_folder(tmp_path), 1.8, 0.0, 6)
+    assert run.power_mw() == pytest.approx(0.9 + 1.35 * 0.036 - 0.45 * 0.036)
+    flipped = whole.Run(_folder(tmp_path, {name: -value for name, value in CURRENTS.items()}), 1.8, 0.0, 6)
+    assert flipped.power_mw() == pytest.approx(-run.power_mw())
+
+
+def test_code_is_read_where_asked(tmp_path):
+    run = whole.Run(_folder(tmp_path), 1.8, 0.0, 6)
+    assert run.code(0.5e-6) == (1, 13)
+    assert run.code(2.0e-6) == (1, 12)
+    assert run.rise("v(done)") == pytest.approx(1e-6, abs=5e-9)
+
+
+def test_bits_between_times(tmp_path):
+    run = whole.Run(_folder(tmp_path), 1.8, 0.0, 6)
+    bits = run.bits(0.0, 3e-6)
+    assert bits.size == 6 and np.all(bits == 1)
+
+
+def test_missing_or_doubled_current_fails(tmp_path):
+    folder = _folder(tmp_path)
+    (folder / "ngspice.log").write_text("i_vsupply = -5e-4\n")
+    with pytest.raises(bitstream.BitstreamError):
+        whole.Run(folder, 1.8, 0.0, 6)
+    (folder / "ngspice.log").write_text("".join(f"i_{name} = 1e-6\n" for name in CURRENTS) + "i_vrefp = 2e-6\n")
+    with pytest.raises(bitstream.BitstreamError):
+        whole.Run(folder, 1.8, 0.0, 6)
+
+
+def test_missing_traces_fail(tmp_path):
+    folder = _folder(tmp_path)
+    (folder / "traces.txt").unlink()
+    with pytest.raises(bitstream.BitstreamError):
+        whole.Run(folder, 1.8, 0.0, 6)
