@@ -81,12 +81,3 @@ C {devices/lab_pin.sym} 1020 310 0 1 {name=l45 lab=chopb_n}
 C {devices/lab_pin.sym} 980 340 0 0 {name=l46 lab=chopb}
 C {devices/lab_pin.sym} 1020 370 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1020 340 0 1 {name=l48 lab=vss}
-T {wire loads, estimated} 1200 -200 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 1250 -100 0 0 {name=C1 gnd=vss value=3f m=1}
-C {devices/lab_pin.sym} 1250 -110 0 0 {name=l49 lab=chop_n}
-C {devices/parax_cap.sym} 1350 -100 0 0 {name=C2 gnd=vss value=3f m=1}
-C {devices/lab_pin.sym} 1350 -110 0 0 {name=l50 lab=chopb_n}
-C {devices/parax_cap.sym} 1250 0 0 0 {name=C3 gnd=vss value=4f m=1}
-C {devices/lab_pin.sym} 1250 -10 0 0 {name=l51 lab=bp}
-C {devices/parax_cap.sym} 1350 0 0 0 {name=C4 gnd=vss value=4f m=1}
-C {devices/lab_pin.sym} 1350 -10 0 0 {name=l52 lab=bn}

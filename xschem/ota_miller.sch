@@ -187,3 +187,12 @@ C {devices/parax_cap.sym} 3300 -380 0 0 {name=C3 gnd=vss value=5f m=1}
 C {devices/lab_pin.sym} 3300 -390 0 0 {name=l107 lab=x1p}
 C {devices/parax_cap.sym} 3450 -380 0 0 {name=C4 gnd=vss value=5f m=1}
 C {devices/lab_pin.sym} 3450 -390 0 0 {name=l108 lab=x1n}
+C {devices/parax_cap.sym} 3600 -500 0 0 {name=C5 gnd=vss value=4f m=1}
+C {devices/lab_pin.sym} 3600 -510 0 0 {name=l109 lab=gp}
+C {devices/parax_cap.sym} 3750 -500 0 0 {name=C6 gnd=vss value=4f m=1}
+C {devices/lab_pin.sym} 3750 -510 0 0 {name=l110 lab=gn}
+C {devices/parax_cap.sym} 3600 -380 0 0 {name=C7 gnd=vss value=4f m=1}
+C {devices/lab_pin.sym} 3600 -390 0 0 {name=l111 lab=y2p}
+C {devices/parax_cap.sym} 3750 -380 0 0 {name=C8 gnd=vss value=4f m=1}
+C {devices/lab_pin.sym} 3750 -390 0 0 {name=l112 lab=y2n}
+T {chopper outputs; the chopper sub-schematic carries no loads of its own} 3600 -300 0 0 0.25 0.25 {}
