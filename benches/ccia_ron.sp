@@ -1,39 +1,49 @@
 * ----------------------------------------------------------------------------
 * ccia_ron.sp   on-resistance of the CCIA input chopper
 * ----------------------------------------------------------------------------
-* The channels of the input chopper cannot be reached inside the CCIA, so the
-* chopper is placed on its own, once in each phase. A parked CCIA is placed as
-* well, because the chopper subcircuit comes with its netlist.
+* The CCIA is held in reset, which joins the Cin input plates xp and xn, so a
+* small current from inp to inn passes one chopper switch, the reset switch
+* and the other chopper switch. Each switch's drop is read between a port
+* and its plate net, which the drawn cell keeps by name. The chop phase picks
+* the straight or the crossed pair.
 
 * supply, references and the bias cell
-vsupply   vdd        0 {vdd}
-vhigh     high       0 {vdd}
-vvcm      vcm_source 0 0.9
-rvcm      vcm_source vcm 100
-xbias     vdd 0 ibias spare_ota1 spare_ota2 spare_phase bias
+vsupply  vdd        0 {vdd}
+vvcm     vcm_source 0 0.9
+rvcm     vcm_source vcm 100
+xbias    vdd 0 ibias spare_ota1 spare_ota2 spare_phase bias
 
-* a side at the swept common mode, 1 uA drawn from every b terminal
-vcommon   common 0 0.85
-istraightp straightp 0 1u
-istraightn straightn 0 1u
-icrossp   crossp 0 1u
-icrossn   crossn 0 1u
-xchop     vdd 0 common common straightp straightn high 0 chopper
-xchopb    vdd 0 common common crossn crossp 0 high chopper
+* inp at the swept common mode, 10 uA drawn from inn
+vcommon  inp 0 0.85
+iprobe   inn 0 10u
 
-* parked CCIA, held in reset
-rbridgep  common inp 1k
-rbridgen  common inn 1k
+* chop phase set by alter, reset held
+vchop    chop  0 {vdd}
+vchopb   chopb 0 0
+vreset   reset 0 {vdd}
+
 xdut vdd 0 inp inn outp outn vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm
-+ high 0 high ibias vcm ccia
++ chop chopb reset ibias vcm ccia
 
 .control
 dc vcommon 0.7 1.0 0.01
-let worst = vecmax(v(common) - v(straightp))
-let worst = max(worst, vecmax(v(common) - v(straightn)))
-let worst = max(worst, vecmax(v(common) - v(crossp)))
-let worst = max(worst, vecmax(v(common) - v(crossn)))
-let ron_ohm = worst / 1u
-print ron_ohm
+let straight_p = vecmax(v(inp) - v(xdut.xp))
+let straight_n = vecmax(v(xdut.xn) - v(inn))
+let straight = max(straight_p, straight_n)
+let straight_best = min(straight_p, straight_n)
+set straight = $&straight
+set straight_best = $&straight_best
+
+alter vchop  dc = 0
+alter vchopb dc = {vdd}
+dc vcommon 0.7 1.0 0.01
+let cross_p = vecmax(v(inp) - v(xdut.xn))
+let cross_n = vecmax(v(xdut.xp) - v(inn))
+
+let cross = max(cross_p, cross_n)
+let cross_best = min(cross_p, cross_n)
+let ron_ohm      = max(cross, $straight) / 10u
+let ron_best_ohm = min(cross_best, $straight_best) / 10u
+print ron_ohm ron_best_ohm
 .endc
 .end

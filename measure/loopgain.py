@@ -59,15 +59,8 @@ def probe_names(net):
     return f"vloop_{tag}", f"iloop_{tag}", f"{tag}_drv", f"{tag}_load"
 
 
-def break_nets(text, cell, breaks):
-    """The netlist with each net of breaks split inside .subckt cell.
-
-    breaks maps a net to the instances that stay on its driver side. The probe
-    joins NET_drv to NET_load, and NET_load is tied to NET by a 0 V link, so a
-    port keeps its outside loads on the load side. The probes start with no AC
-    drive; a run sets it by alter (see probe_names).
-    """
-    lines = _logical_lines(text)
+def _subckt(lines, cell):
+    """(start, end, ports) of the one .subckt cell in the logical lines."""
     starts = [index for index, line in enumerate(lines)
               if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)]
     if len(starts) != 1:
@@ -78,6 +71,63 @@ def break_nets(text, cell, breaks):
     if end is None:
         raise LoopError(f".subckt {cell} has no .ends")
     ports = {word.lower() for word in lines[start].split()[2:] if "=" not in word}
+    return start, end, ports
+
+
+def _transistor(words):
+    """(drain, gate, source, body) of a MOSFET line, or None for any other element."""
+    kind = words[0][0].lower()
+    if kind == "m" and len(words) >= 6:
+        return tuple(word.lower() for word in words[1:5])
+    if kind == "x":
+        named = next((index for index, word in enumerate(words) if "=" in word), len(words))
+        plain = words[1:named]
+        if len(plain) == 5 and "fet" in plain[-1].lower():
+            return tuple(word.lower() for word in plain[:4])
+    return None
+
+
+def channel_drivers(text, cell, net):
+    """Transistors of .subckt cell whose channel joins net to an inner node.
+
+    These are the amplifier's own output devices. A switch that passes net on
+    to a port of the cell (an output chopper), and every gate, capacitor and
+    resistor on net, stay on the load side of a break. The choice is made by
+    connection alone, so a flat extracted netlist with new device names gives
+    the same split as the schematic.
+    """
+    lines = _logical_lines(text)
+    start, end, ports = _subckt(lines, cell)
+    net = net.lower()
+    found = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        terminals = _transistor(words)
+        if terminals is None:
+            continue
+        drain, _, source, _ = terminals
+        if net not in (drain, source) or drain == source:
+            continue
+        other = source if drain == net else drain
+        if other not in ports:
+            found.append(words[0])
+    if not found:
+        raise LoopError(f"no transistor of .subckt {cell} joins {net} to an inner node")
+    return found
+
+
+def break_nets(text, cell, breaks):
+    """The netlist with each net of breaks split inside .subckt cell.
+
+    breaks maps a net to the instances that stay on its driver side. The probe
+    joins NET_drv to NET_load, and NET_load is tied to NET by a 0 V link, so a
+    port keeps its outside loads on the load side. The probes start with no AC
+    drive; a run sets it by alter (see probe_names).
+    """
+    lines = _logical_lines(text)
+    start, end, ports = _subckt(lines, cell)
 
     for net, drivers in breaks.items():
         wanted = {name.lower(): name for name in drivers}

@@ -69,6 +69,45 @@ def test_break_refuses_a_missing_or_doubled_cell():
         loopgain.break_nets(NETLIST.replace(".ends amp", ""), "amp", {"outp": ["XM1"]})
 
 
+FOLDED = """* cells
+.subckt ota inp inn outp outn vdd vss
+XMN3 oap ncas fp vss sky130_fd_pr__nfet_01v8 l=0.5 w=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' m=1
+XMP5 oap pcas pp vdd sky130_fd_pr__pfet_01v8 l=0.5 w=24 nf=6
+XMS1 vdd oap lsp lsp sky130_fd_pr__nfet_01v8 l=0.5 w=60
+XSW1 outp chop oap vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+XSW2 oap chopb outn vss sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10
+XC1 cms oap sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XR1 cms lsp vss sky130_fd_pr__res_high_po_0p35 l=1000
+C9 oap vss 1.5f
+.ends
+"""
+
+
+def test_drivers_are_found_by_connection():
+    assert loopgain.channel_drivers(FOLDED, "ota", "oap") == ["XMN3", "XMP5"]
+
+
+def test_drivers_survive_new_names_and_a_flat_order():
+    lines = FOLDED.splitlines()
+    flat = "\n".join(lines[:2] + lines[2:-1][::-1] + lines[-1:])
+    flat = flat.replace("XMN3", "X7").replace("XMP5", "X0").replace("XSW1", "X3")
+    assert sorted(loopgain.channel_drivers(flat, "ota", "oap")) == ["X0", "X7"]
+
+
+def test_a_switch_to_a_port_is_no_driver():
+    turned = FOLDED.replace("XMP5 oap pcas pp", "XMP5 oap pcas outp")
+    assert loopgain.channel_drivers(turned, "ota", "oap") == ["XMN3"]
+
+
+def test_drivers_refuse_a_net_without_any_or_a_missing_cell():
+    with pytest.raises(loopgain.LoopError, match="no transistor"):
+        loopgain.channel_drivers(FOLDED, "ota", "lsp_missing")
+    with pytest.raises(loopgain.LoopError):
+        loopgain.channel_drivers(FOLDED, "nokit_ota", "oap")
+    with pytest.raises(loopgain.LoopError):
+        loopgain.channel_drivers(FOLDED.replace(".ends", ""), "ota", "oap")
+
+
 # ----------------------------------------------------------------------------
 # Return ratio
 # ----------------------------------------------------------------------------
