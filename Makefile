@@ -12,7 +12,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 
-.PHONY: all netlists rtl venv sim function test clean
+.PHONY: all netlists rtl venv sim function crossed test clean
 
 all: netlists rtl venv
 
@@ -58,9 +58,19 @@ sim: venv rtl $(patsubst xschem/%.sch,build/xschem/%.spice,$(filter $(CELLS:%=xs
 function: all
 	signoff sim signoff/modulator.toml function --corner typical
 
+# Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
+crossed: all
+	$(PYTHON) scripts/crossed.py 3
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; started=$$(date +%s); \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "$$config: %e s wall, %U s user, %S s system" -o build/time_$$(basename $$config .toml).txt \
+	    signoff run $$config || status=1; \
+	done; \
+	echo "---- sign-off time"; cat build/time_*.txt; \
+	awk -v wall=$$(( $$(date +%s) - started )) '{cpu += $$5 + $$8} END {printf "all configurations: %.1f min wall, %.1f CPU-minutes\n", wall / 60, cpu / 60}' build/time_*.txt; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

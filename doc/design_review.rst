@@ -115,6 +115,62 @@ its reason.
        13.9 ns over the three corners.
      - ``ccia_settle`` row (slowest time constant, at most 21.4 ns so that
        seven fit in 150 ns). Pending: the model's DAC path taking that tail.
+   * - 10
+     - Folded-noise figure: with the DC bins in the band and no window
+       named, the model's own residual offset (10 uV reads about
+       320 nV/rtHz) or a rectangular window's leakage of the shaped noise
+       (50 to 76 nV/rtHz for an ideal loop) fails the row on a clean design.
+     - high
+     - The figure is defined with a Hann window, the DC bins (0 to 2) and
+       every tone or harmonic bin (plus or minus 2) left out, and the density
+       taken over the bandwidth left; the ideal loop's floor is printed
+       beside it.
+     - Open: the model, its ``qnoise_rz`` row, the td fault and the unit test
+       on an ideal loop's bitstream are not built yet (pending list).
+   * - 11
+     - Benches after extraction: the extracted CCIA is flat with new device
+       names, so a loop break that keeps the schematic's XMN3 and XMP5 on
+       the driver side, or a chopper taken from the CCIA's schematic
+       netlist, fails rows that are met.
+     - high
+     - ccia_loop picks its drivers by connection (every transistor whose
+       channel joins oap or oan to an inner node, so the output chopper and
+       every gate and capacitor stay on the load side). ccia_ron holds the
+       CCIA in reset, drives 10 uA from inp to inn, and reads each switch's
+       drop between a port and its plate net (xp, xn).
+     - ``ccia_pm``, ``ccia_cm_pm`` and ``chopper_ron`` rows on the extracted
+       CCIA at every corner, and the unit tests of the driver choice
+       (tests/test_loopgain.py).
+   * - 12
+     - CI time with the fault stage: the transistor search alone takes
+       23 minutes, and the faults run after the main stage on a share of
+       the cores.
+     - medium
+     - Run lengths shortened within their error budgets and the cost per
+       clock lowered (section 2); ``make test`` prints the wall time and
+       CPU-minutes of every configuration's sign-off.
+     - The timing lines that ``.ci/run`` prints, recorded in section 2.
+   * - 13
+     - Function bench and the model: a model failure inside the function
+       bench would void mean_mv and power_mw, which are met.
+     - medium
+     - The function bench prints mean_mv and power_mw before any model part
+       starts, and a model failure must show as a failure of
+       ``agreement_pct_fs`` alone.
+     - Open: the model part of the function bench is not built yet; today
+       the bench prints only the transistor figures.
+   * - 14
+     - Search request held or dropped: the user raises search, waits for
+       done, then lowers it. If search were an enable, the offset code
+       would return to 0 and the full bridge offset (9 mV) would come back;
+       a bench that keeps search high passes either way.
+     - medium
+     - The controller samples search once, as the reset hold ends; the
+       code and done then hold until rst_n, whatever search does, and a new
+       search needs rst_n.
+     - Open: the controller's self-checking bench, which must drop search
+       after done and check that the code holds, is not built yet (pending
+       list).
 
 2. CPU time
 ===========

@@ -73,6 +73,8 @@ module controller #(
       done       <= 1'b0;
     end else begin
       case (state)
+        // search is sampled once, as the hold ends; the code and done then
+        // stay until rst_n, so a search request may fall after done
         HOLD: begin
           hold_count <= hold_count + 1'b1;
           if (hold_count == 4'(HOLD_CLOCKS - 1)) begin

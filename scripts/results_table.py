@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Rewrites the README's results table from a finished `signoff run`.
 
-    python3 scripts/results_table.py build/signoff/modulator "signoff run of 2026-12-19"
+    python3 scripts/results_table.py "the run's name" build/signoff/modulator build/signoff/ccia
 
 Every row of the configuration is listed with its limit, its worst figure and
 where that was, its status, and what the figure was simulated on.
@@ -41,13 +41,13 @@ def limit(row):
     return "printed only"
 
 
-def source(row):
+def source(row, entry):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
     if bench in LOGIC_BENCHES:
         return "logic"
-    return "transistors, schematic"
+    return f"transistors, {entry.get('netlist') or 'netlist not named'}"
 
 
 def table(folder, run):
@@ -58,7 +58,7 @@ def table(folder, run):
         for entry in csv.DictReader(stream):
             values.setdefault(entry["row"], []).append(entry)
     config = ROOT / "signoff" / f"{report['name']}.toml"
-    lines = [f"Figures of {run} (verdict SIGNOFF {report['verdict']}), written by scripts/results_table.py.",
+    lines = [f"Figures of `signoff run signoff/{report['name']}.toml` in {run} (verdict SIGNOFF {report['verdict']}), written by scripts/results_table.py.",
              "", "| Row | Limit | Worst | Where | Status | Simulated on |", "|---|---|---|---|---|---|"]
     for row in rows(config):
         item = items.get(row["name"], {})
@@ -68,23 +68,24 @@ def table(folder, run):
             number = re.search(r"^(\S+)", item.get("text", ""))
             figure, where = f"{float(number[1] if number else worst['value']):.4g}", worst["where"]
         else:
-            figure, where = "", ""
+            figure, where, worst = "", "", {}
         status = "stretch, printed" if row.get("stretch") else "met" if item.get("status") == "pass" else "open" if item.get("pending") else "not met" if item else "not run"
-        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status} | {source(row) if found else ''} |")
+        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status} | {source(row, worst) if found else ''} |")
     return "\n".join(lines) + "\n"
 
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: results_table.py RUN_FOLDER 'name of the run'")
-    folder, run = Path(sys.argv[1]), sys.argv[2]
+    if len(sys.argv) < 3:
+        sys.exit("usage: results_table.py 'name of the run' RUN_FOLDER [RUN_FOLDER ...]")
+    run, folders = sys.argv[1], [Path(folder) for folder in sys.argv[2:]]
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
         sys.exit("README.md has no results markers")
     head, rest = text.split(BEGIN, 1)
     tail = rest.split(END, 1)[1]
-    readme.write_text(f"{head}{BEGIN}\n{table(folder, run)}{END}{tail}")
+    tables = "\n".join(table(folder, run) for folder in folders)
+    readme.write_text(f"{head}{BEGIN}\n{tables}{END}{tail}")
     return 0
 
 
