@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 120 -330 0 1 {name=l17 lab=ncas}
 C {devices/lab_pin.sym} 80 -300 0 0 {name=l18 lab=ncas}
 C {devices/lab_pin.sym} 120 -270 0 1 {name=l19 lab=vss}
 C {devices/lab_pin.sym} 120 -300 0 1 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=MB6 L=3 W=0.8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -500 0 0 {name=MB6 L=3 W=1.2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l21 lab=pcas}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l22 lab=pcas}
 C {devices/lab_pin.sym} 320 -530 0 1 {name=l23 lab=vdd}
