@@ -11,10 +11,11 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv sim function crossed test clean
+.PHONY: all netlists rtl venv layout sim function crossed test clean
 
-all: netlists rtl venv
+all: netlists rtl venv layout
 
 # ----------------------------------------------------------------------------
 # Netlists of the leaf cells
@@ -37,6 +38,31 @@ rtl: build/rtl/controller.vvp
 build/rtl/controller.vvp: rtl/controller.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# ----------------------------------------------------------------------------
+# Layout of the CCIA
+# ----------------------------------------------------------------------------
+# Each script runs in its own Magic from the project root and writes its cell
+# into build/layout. Magic does not fail on a script error, so each rule
+# checks that its cell was written.
+layout: build/layout/ccia.mag
+
+build/layout/ccia_core.mag: layout/ccia_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
+
+build/layout/ccia_array.mag: layout/ccia_array.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
+
+build/layout/ccia.mag: layout/ccia.tcl build/layout/ccia_core.mag build/layout/ccia_array.mag
+	rm -f $@
+	$(MAGIC) $< </dev/null
+	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Python environment of the measurements
