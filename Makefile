@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout sim function crossed test clean
+.PHONY: all netlists rtl venv layout records sim function crossed test clean
 
 all: netlists rtl venv layout
 
@@ -83,6 +83,11 @@ sim: venv rtl $(patsubst xschem/%.sch,build/xschem/%.spice,$(filter $(CELLS:%=xs
 
 function: all
 	signoff sim signoff/modulator.toml function --corner typical
+
+# Area, net capacitance and picture of the drawn CCIA, into doc/
+records: all
+	signoff extract signoff/ccia.toml ccia
+	$(PYTHON_EXE) scripts/layout_records.py
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all
