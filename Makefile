@@ -87,7 +87,7 @@ function: all
 # Area, net capacitance and picture of the drawn CCIA, into doc/
 records: all
 	signoff extract signoff/ccia.toml ccia
-	$(PYTHON_EXE) scripts/layout_records.py
+	$(or $(PYTHON_EXE),python3) scripts/layout_records.py
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all
