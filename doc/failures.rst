@@ -74,6 +74,30 @@ schematic simulations at the corner named, run with ``make sim``.
    pulse. Wider NAND and NOR pull-ups and vcm drivers give 0.62 and 0.80 ns,
    and the equivalent pulse width is 249.97 ns.
 
+1.10 CCIA common-mode feedback at its limit at slow_cold
+   At ss, 1.62 V and -40 C the tail mirror delivers 8% less and the fold
+   sinks more than their ratios, so the top sources must carry 28.5 uA while
+   the CMFB at balance gives about 16 uA. The CMFB saturated and the output
+   common mode sat at 0.78 V on the schematic. On the extracted CCIA the
+   operating point then found a second solution with the outputs at 0.24 V
+   and the virtual grounds at 0 V, and the chopped gain read -5.8 against
+   -10.4. MC5 went from W 2 to 2.5 and the sinks from W 48 to 44: the
+   common mode now sits at 0.907 V with 7 mV of CMFB error, and the
+   operating point converges in dynamic gmin stepping.
+
+1.11 Virtual grounds coupled through a checkerboard array
+   The first capacitor array interleaved Cin+ and Cin- unit by unit, which
+   put 392 fF between vgp and vgn. Each row of the array now holds one side
+   only (rows P N N P), with its own metal5 track to its trunk, and the
+   coupling is 43 fF.
+
+1.12 CCIA settling figure lost at fast and hot with low supply
+   The settling bench took the time constant from the error 40 and 85 ns
+   after the DAC return. At fast corners the error had reached its final
+   level of 18 uV by then and changed sign, and the logarithm failed. The
+   error is now referred to its level 200 ns after the return, and the slow
+   time constant is read where it falls from 1% to 0.1% of the pulse.
+
 2. Integrators
 ==============
 
@@ -109,6 +133,12 @@ schematic simulations at the corner named, run with ``make sim``.
    whole circuit put the integrators against a rail. Each integrating
    capacitor is now shorted by an NMOS switch while reset is high, so every run
    starts from the common mode.
+
+2.7 Integrator 2 swing of 0.246 V at ff, 1.62 V and 85 C
+   The PMOS cascode gate (MB6, W 0.8) sat low enough that the output
+   cascode left saturation at +0.22 V while the top sources kept 0.2 V of
+   margin. MB6 is now W 1.2: 0.304 V at that crossing and 0.473 to 0.527 V
+   at the three corners.
 
 3. Bias and timing
 ==================
@@ -149,6 +179,21 @@ schematic simulations at the corner named, run with ``make sim``.
    fast_hot, more than the 85 to 150 ns window allows. td is ratiometric: the
    ramp, fed by the bias current, is compared with the same current through a
    resistor, so it depends on a resistor and a capacitor only.
+
+3.8 td followed R times C across crossed corners
+   The td ramp was compared with the same current through a poly resistor,
+   so td was R times C. With fast transistors and high R and C the RZ gap was
+   152.8 ns and the DAC gap 86 ns; with slow transistors and low R and C the
+   RZ gap was 81 ns. A reference capacitor is now charged by the same current
+   for exactly half a clock period (clk_late high) and holds through the RZ
+   phase, so td is Cramp / Cref * T/2 (6 / 13 * 250 ns). The RZ gap is 121 to
+   127 ns and the DAC gap 116 to 123 ns at all six corners run.
+
+3.9 Non-overlap of 11.45 ns with fast transistors and high R and C
+   The sense inverters were PMOS-heavy (W 3) to lengthen the gap at fast
+   corners, which are low R and C at fast_hot. When fast transistors meet
+   high R and C both effects add. At W 1 the gap is 5.37 to 9.69 ns at all
+   six corners run.
 
 4. Whole circuit
 ================
