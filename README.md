@@ -88,7 +88,8 @@ Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, with ngspice 45 (with d_cosim and Icarus Verilog's libvvp), xschem,
-Icarus Verilog 13 and the SKY130 PDK under `PDK_ROOT`. `signoff run` ends
+Icarus Verilog 13, Magic, netgen, KLayout and the SKY130 PDK under
+`PDK_ROOT`. `signoff run` ends
 with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending` with its reason.
 Python measurements use numpy, scipy and pytest from PyPI, pinned in
@@ -107,7 +108,12 @@ configuration in `signoff/`, then the pending list):
     make test
 
 `make sim BENCH=name CORNER=typical` runs one bench at one corner while
-designing. `.ci/run` installs what is missing and runs `make test` on a clean
+designing. `make layout` draws the CCIA into `build/layout/`, and
+`make records` writes its net capacitances and picture into `doc/`.
+`make crossed` runs each block's shortest bench at the crossed corners, and
+`make ramp_search` the whole circuit at slow_cold from a supply ramp through
+the offset search; both stay out of CI and their results are recorded in
+`doc/design_review.rst`. `.ci/run` installs what is missing and runs `make test` on a clean
 build.
 
 ## Contents
@@ -117,11 +123,13 @@ The repository is laid out as the table shows.
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: bias, ccia (with its choppers), ota_miller, ota_folded, quantizer, feedback_dac, offset_dac, phase_generator |
+| `layout/` | the drawn CCIA in Magic Tcl: transistor core, capacitor array and top cell |
 | `spice/` | integrator1, integrator2 and the modulator, hand-written SPICE |
 | `rtl/` | the controller, synthesisable SystemVerilog |
 | `benches/` | ngspice decks and the command benches that run them |
 | `measure/` | measurements that .meas cannot make (bitstream mean, loop gain, offset ramp) |
-| `signoff/` | the sign-off configuration, its locked limits and the pending list |
+| `signoff/` | the sign-off configurations (modulator, and the drawn CCIA alone), their locked limits and the pending list |
+| `corners/` | the crossed corners of the block benches, run outside CI |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | design review table and design failures |
-| `scripts/` | the generator of the results table above |
+| `scripts/` | the generators of the results table above and of the layout records, and the crossed-corner runs |
