@@ -199,3 +199,244 @@ minutes) with an empty HOME, of which the search bench (624 periods at
 typical, started after the 30 offset samples) was the last to finish. It is
 above the 30 minute aim and under the 40 minutes at which the plan shortens
 run lengths, so every run keeps its length.
+
+3. Crossed corners
+==================
+
+The locked corners pair slow transistors with high R and C and fast
+transistors with low R and C. The specification's ranges also allow the
+crossings in the table below, and each block's shortest bench was run there
+once, outside CI, by ``make crossed`` (scripts/crossed.py, which also runs sf
+and fs for the blocks whose NMOS and PMOS must balance).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply, V
+     - Temperature, C
+     - R and C
+   * - fast_hot_low_supply
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - slow_cold_low_rc
+     - ss
+     - 1.62
+     - -40
+     - low
+   * - fast_hot_high_rc
+     - ff
+     - 1.98
+     - 85
+     - high
+   * - sf_cold_low_supply
+     - sf
+     - 1.62
+     - -40
+     - typical
+   * - fs_cold_low_supply
+     - fs
+     - 1.62
+     - -40
+     - typical
+
+The first run, on the schematic before the CCIA was drawn, failed six
+figures: the phase generator's RZ gap (152.8 ns, above 150), DAC gap (86 ns,
+below 100) and non-overlap (11.45 ns, above 10) with fast transistors and high
+R and C, its RZ gap (81 ns, below 85) with slow transistors and low R and C,
+integrator 2's swing (0.246 V, below 0.25) at ff, 1.62 V and 85 C, and the
+CCIA settling measurement, which found no value at that corner. Sections 2.7,
+3.8, 3.9 and 1.12 of the design failures give the causes and fixes. The
+table gives the second run, on commit 0b4f5d7, with every block on its
+schematic and the CCIA extracted from its layout. Every figure is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Row
+     - Limit
+     - fast_hot_low_supply
+     - slow_cold_low_rc
+     - fast_hot_high_rc
+     - sf_cold_low_supply
+     - fs_cold_low_supply
+   * - bias
+     - startup_current
+     - at least 2 uA
+     - 13.15
+     - 10.05
+     - 9.479
+     - 
+     - 
+   * - bias
+     - startup_time
+     - at most 20 us
+     - 1.345
+     - 1.81
+     - 0.8528
+     - 
+     - 
+   * - ccia
+     - chopper_ron
+     - at most 500 Ohm
+     - 161.5
+     - 374.7
+     - 64.59
+     - 275.8
+     - 210.6
+   * - ccia
+     - ccia_pm
+     - at least 50 deg
+     - 103.7
+     - 105.3
+     - 103
+     - 103.7
+     - 104
+   * - ccia
+     - ccia_cm_pm
+     - at least 45 deg
+     - 74.9
+     - 73.53
+     - 76.82
+     - 86.77
+     - 78.61
+   * - ccia
+     - ccia_settle
+     - at most 21.4 ns
+     - 13.17
+     - 12.23
+     - 18.98
+     - 
+     - 
+   * - ccia
+     - noise_density
+     - at most 30 nV/rtHz
+     - 16.45
+     - 14.26
+     - 18.25
+     - 
+     - 
+   * - integrator1
+     - integrator1_pm
+     - at least 50 deg
+     - 73.82
+     - 79.8
+     - 80.25
+     - 81.92
+     - 77.86
+   * - integrator1
+     - integrator1_cm_pm
+     - at least 45 deg
+     - 60.96
+     - 66.73
+     - 68.59
+     - 71.95
+     - 65.05
+   * - integrator1
+     - integrator1_eps
+     - at most 0.1 %
+     - 0.05487
+     - 0.002787
+     - 0.03989
+     - 0.001777
+     - 0.01841
+   * - integrator1
+     - integrator1_swing
+     - at least 0.35 V
+     - 0.4664
+     - 0.5156
+     - 0.6687
+     - 
+     - 
+   * - integrator2
+     - integrator2_pm
+     - at least 50 deg
+     - 56.12
+     - 60.67
+     - 59.81
+     - 63.51
+     - 61.08
+   * - integrator2
+     - integrator2_cm_pm
+     - at least 45 deg
+     - 70.86
+     - 76.86
+     - 75.52
+     - 78.35
+     - 76.67
+   * - integrator2
+     - integrator2_swing
+     - at least 0.25 V
+     - 0.3041
+     - 0.4857
+     - 0.5115
+     - 
+     - 
+   * - quantizer
+     - quantizer_delay
+     - at most 15 ns
+     - 1.091
+     - 3.192
+     - 1.137
+     - 1.557
+     - 3.445
+   * - phase_generator
+     - phase_gap_rz
+     - at least 85, at most 150 ns
+     - 122.5
+     - 126.6
+     - 124.2
+     - 
+     - 
+   * - phase_generator
+     - phase_gap_dac
+     - at least 100 ns
+     - 121.8
+     - 118.1
+     - 116.3
+     - 
+     - 
+   * - phase_generator
+     - phase_te
+     - at least 20, at most 40 ns
+     - 22.53
+     - 24.24
+     - 37.29
+     - 
+     - 
+   * - phase_generator
+     - phase_dac_width
+     - at least 247.5, at most 252.5 ns
+     - 249.7
+     - 249.9
+     - 249.8
+     - 
+     - 
+   * - phase_generator
+     - phase_nonoverlap
+     - at least 5, at most 10 ns
+     - 5.956
+     - 5.368
+     - 9.685
+     - 
+     - 
+   * - offset_dac
+     - offset_span
+     - at least 10.5 mV
+     - 11.26
+     - 11.26
+     - 11.29
+     - 
+     - 
+   * - offset_dac
+     - ccia_chopped_gain
+     - at least -13.1, at most -9.7 V/V
+     - -10.36
+     - -10.33
+     - -10.36
+     - 
+     - 

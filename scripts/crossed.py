@@ -4,11 +4,13 @@
 """Runs each block's shortest bench at the corners of corners/crossed.toml.
 
 Each run is one `signoff sim` with its own folder under build/crossed/; the
-figures come from the spec/table.md that signoff leaves there. The table is
+figures come from the spec/table.md that signoff leaves there. With
+--collect the table is rebuilt from the folders of an earlier run. The table is
 written to build/crossed/crossed.rst for the design review. A run that leaves
 no table is listed as such, and the script exits non-zero.
 """
 
+import csv
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -44,47 +46,64 @@ def runs():
             yield block, bench, corner
 
 
-def simulate(job):
+def simulate(job, again=True):
+    """[(block, row, corner, figure, unit, limit, status)] of one run."""
     block, bench, corner = job
     folder = OUT / f"{bench}.{corner}"
-    with open(OUT / f"{bench}.{corner}.log", "w") as log:
-        subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
-                       stdout=log, stderr=subprocess.STDOUT)
-    table = folder / "spec" / "table.md"
-    if not table.is_file():
-        return [(block, bench, corner, "no value", "", "", "run failed, see " + str(log.name))]
-    found = []
+    log = OUT / f"{bench}.{corner}.log"
+    if again:
+        with open(log, "w") as stream:
+            subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+                           stdout=stream, stderr=subprocess.STDOUT)
+    table, values = folder / "spec" / "table.md", folder / "spec" / "values.csv"
+    if not table.is_file() or not values.is_file():
+        return [(block, bench, corner, "no value", "", "", "run failed, see " + log.name)]
+    judged = []
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise SystemExit(f"{table}: unexpected line {line!r}")
-        about, limit, worst, unit, _, _, _, status = cells
-        found.append((block, bench, corner, worst, unit, limit, status))
-    if not found:
-        found.append((block, bench, corner, "no value", "", "", "no row in " + str(table)))
-    return found
+        judged.append((cells[1], cells[2], cells[3], cells[7].split()[0]))
+    with open(values) as stream:
+        names = list(dict.fromkeys(entry["row"] for entry in csv.DictReader(stream)))
+    if len(names) != len(judged):
+        raise SystemExit(f"{folder}: {len(names)} rows in values.csv against {len(judged)} in table.md")
+    return [(block, name, corner, worst, unit, limit, status)
+            for name, (limit, worst, unit, status) in zip(names, judged)]
 
 
 def rst(rows):
+    """One line per row of each block, one column per corner."""
+    corners = CROSSINGS + BALANCE
+    table, order = {}, []
+    for block, row, corner, figure, unit, limit, status in rows:
+        key = (block, row)
+        if key not in table:
+            order.append(key)
+            table[key] = {"unit": unit, "limit": limit}
+        shown = figure if figure == "no value" else f"{float(figure):.4g}"
+        table[key][corner] = shown if status == "met" else f"{shown} ({status})"
     lines = [".. list-table::", "   :header-rows: 1", "",
-             "   * - Block", "     - Bench", "     - Corner", "     - Figure", "     - Limit", "     - Status"]
-    for block, bench, corner, worst, unit, limit, status in rows:
-        lines += [f"   * - {block}", f"     - {bench}", f"     - {corner}",
-                  f"     - {worst} {unit}".rstrip(), f"     - {limit}", f"     - {status}"]
+             "   * - Block", "     - Row", "     - Limit"] + [f"     - {corner}" for corner in corners]
+    for block, row in order:
+        entry = table[(block, row)]
+        lines += [f"   * - {block}", f"     - {row}", f"     - {entry['limit']} {entry['unit']}"]
+        lines += [f"     - {entry.get(corner, '')}" for corner in corners]
     return "\n".join(lines) + "\n"
 
 
-def main(workers=3):
+def main(workers=3, again=True):
     OUT.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        rows = [row for found in pool.map(simulate, list(runs())) for row in found]
+        rows = [row for found in pool.map(lambda job: simulate(job, again), list(runs())) for row in found]
     (OUT / "crossed.rst").write_text(rst(rows))
     print(rst(rows))
-    failed = [row for row in rows if row[3] == "no value" or not row[6].startswith("met")]
+    failed = [row for row in rows if row[6] != "met"]
     for row in failed:
         print("not met:", " ".join(row))
     return 1 if failed else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(int(sys.argv[1]) if len(sys.argv) > 1 else 3))
+    arguments = [word for word in sys.argv[1:] if word != "--collect"]
+    sys.exit(main(int(arguments[0]) if arguments else 3, again="--collect" not in sys.argv))
