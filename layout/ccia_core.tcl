@@ -402,13 +402,19 @@ mos $N   1    3    1 {ncas       vss ncas       vss} L2
 mos $N   20   1    2 {nlow       vss nlow       vss} L2
 
 # L2: reset tees on isolated p-wells, under the input pair
+# Each pair's deep n-well sits on the follower output that its tee joins, so
+# the p-well junction on the tee node is held near zero bias. On vdd it would
+# leak into the tee and on to the virtual ground.
 advance L2 1.5
 group_begin
-mos $N   0.42 0.15 1 {rst        tee_p vgp      tee_p} L2
 mos $N   0.42 0.15 1 {rst        tee_n vgn      tee_n} L2
-mos $N   0.42 0.15 1 {rst        tee_p lsn      tee_p} L2
 mos $N   0.42 0.15 1 {rst        tee_n lsp      tee_n} L2
-group_end deep vdd L2
+group_end deep lsp L2
+advance L2 10.5
+group_begin
+mos $N   0.42 0.15 1 {rst        tee_p vgp      tee_p} L2
+mos $N   0.42 0.15 1 {rst        tee_p lsn      tee_p} L2
+group_end deep lsn L2
 advance L2 1.5
 
 # L2: fold sinks and cascodes
@@ -429,11 +435,13 @@ foreach side {a b b a} {
 mos $N   2.5  1    1 {cmx        vss cmc        vss} L2
 
 # U2: pseudo-resistors, each in its own n-well, and the input pair
+# Every pseudo-resistor well sits on a follower output, so no well junction
+# faces a virtual ground.
 advance U2 0.5
 mos $P   0.42 1    1 {pseudo_p   lsn pseudo_p   lsn} U2
 mos $P   0.42 1    1 {pseudo_n   lsp pseudo_n   lsp} U2
-mos $P   0.42 1    1 {pseudo_p   vgp pseudo_p   vgp} U2
-mos $P   0.42 1    1 {pseudo_n   vgn pseudo_n   vgn} U2
+mos $P   0.42 1    1 {pseudo_p   vgp pseudo_p   lsn} U2
+mos $P   0.42 1    1 {pseudo_n   vgn pseudo_n   lsp} U2
 pin vgp U2
 pin vgn U2
 input_pair U2
