@@ -13,9 +13,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout records sim function crossed test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed test clean
 
-all: netlists rtl venv layout
+all: netlists rtl venv layout pex
 
 # ----------------------------------------------------------------------------
 # Netlists of the leaf cells
@@ -64,6 +64,14 @@ build/layout/ccia.mag: layout/ccia.tcl build/layout/ccia_core.mag build/layout/c
 	$(MAGIC) $< </dev/null
 	@test -f $@ || { echo "$< wrote no $@"; exit 1; }
 
+# Magic's extraction, with the schematic's net names, and its parallel
+# fingers merged into the devices that the benches simulate
+pex: build/pex/ccia.spice
+
+build/pex/ccia.spice: build/layout/ccia.mag build/xschem/ccia.spice build/xschem/bias.spice scripts/merge_parallel.py layout/extract.toml
+	signoff extract layout/extract.toml ccia
+	python3 scripts/merge_parallel.py build/extracted/ccia.spice ccia $@
+
 # ----------------------------------------------------------------------------
 # Python environment of the measurements
 # ----------------------------------------------------------------------------
@@ -86,7 +94,6 @@ function: all
 
 # Area, net capacitance and picture of the drawn CCIA, into doc/
 records: all
-	signoff extract signoff/ccia.toml ccia
 	$(or $(PYTHON_EXE),python3) scripts/layout_records.py
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
