@@ -21,6 +21,8 @@ import re
 
 import numpy as np
 
+from measure import netlist
+
 
 class LoopError(Exception):
     """The netlist cannot be broken as asked, or the data give no margin."""
@@ -29,16 +31,6 @@ class LoopError(Exception):
 # ----------------------------------------------------------------------------
 # Netlist surgery
 # ----------------------------------------------------------------------------
-
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def _node_slots(words):
     """Indices of the node words of an element line."""
@@ -57,21 +49,6 @@ def probe_names(net):
     """Names of the probe's voltage and current sources, and of its driver and load nodes."""
     tag = re.sub(r"\W", "_", net)
     return f"vloop_{tag}", f"iloop_{tag}", f"{tag}_drv", f"{tag}_load"
-
-
-def _subckt(lines, cell):
-    """(start, end, ports) of the one .subckt cell in the logical lines."""
-    starts = [index for index, line in enumerate(lines)
-              if re.match(rf"(?i)\s*\.subckt\s+{re.escape(cell)}(\s|$)", line)]
-    if len(starts) != 1:
-        raise LoopError(f"the netlist holds {len(starts)} definitions of .subckt {cell}, not one")
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines))
-                if re.match(r"(?i)\s*\.ends\b", lines[index])), None)
-    if end is None:
-        raise LoopError(f".subckt {cell} has no .ends")
-    ports = {word.lower() for word in lines[start].split()[2:] if "=" not in word}
-    return start, end, ports
 
 
 def _transistor(words):
@@ -96,8 +73,8 @@ def channel_drivers(text, cell, net):
     connection alone, so a flat extracted netlist with new device names gives
     the same split as the schematic.
     """
-    lines = _logical_lines(text)
-    start, end, ports = _subckt(lines, cell)
+    lines = netlist.logical_lines(text)
+    start, end, ports = netlist.subckt(lines, cell, LoopError)
     net = net.lower()
     found = []
     for line in lines[start + 1:end]:
@@ -126,8 +103,8 @@ def break_nets(text, cell, breaks):
     port keeps its outside loads on the load side. The probes start with no AC
     drive; a run sets it by alter (see probe_names).
     """
-    lines = _logical_lines(text)
-    start, end, ports = _subckt(lines, cell)
+    lines = netlist.logical_lines(text)
+    start, end, ports = netlist.subckt(lines, cell, LoopError)
 
     for net, drivers in breaks.items():
         wanted = {name.lower(): name for name in drivers}

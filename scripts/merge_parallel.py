@@ -19,19 +19,12 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure import netlist  # noqa: E402
+
 
 class MergeError(Exception):
     """The netlist cannot be merged as asked."""
-
-
-def _logical(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def _device(words):
@@ -66,14 +59,8 @@ def _number(device, parameters, key, default=None):
 
 
 def merge(text, cell):
-    lines = _logical(text)
-    starts = [index for index, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}\s", line)]
-    if len(starts) != 1:
-        raise MergeError(f"the netlist holds {len(starts)} definitions of .subckt {cell}, not one")
-    start = starts[0]
-    end = next((index for index in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[index])), None)
-    if end is None:
-        raise MergeError(f".subckt {cell} has no .ends")
+    lines = netlist.logical_lines(text)
+    start, end, _ = netlist.subckt(lines, cell, MergeError)
 
     groups, order, kept = {}, [], []
     for line in lines[start + 1:end]:
