@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout pex records sim function crossed test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search test clean
 
 all: netlists rtl venv layout pex
 
@@ -95,6 +95,10 @@ function: all
 # Area, net capacitance and picture of the drawn CCIA, into doc/
 records: all
 	$(or $(PYTHON_EXE),python3) scripts/layout_records.py
+
+# Whole circuit at slow_cold from a supply ramp through the +9 mV search, outside CI
+ramp_search: all
+	signoff sim corners/ramp_search.toml ramp_search --corner slow_cold --out build/ramp_search
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all

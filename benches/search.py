@@ -12,11 +12,11 @@ SETTLE_US = 5
 WINDOW_US = 40
 
 
-def main():
-    run = whole.run(0.0, OFFSET_MV, 1, TSTOP_US, 0)
+def main(supply_ramp_us=0.0):
+    run = whole.run(0.0, OFFSET_MV, 1, TSTOP_US + supply_ramp_us, 0, supply_ramp_us)
     finished = run.rise("v(done)")
     start = finished + SETTLE_US * 1e-6
-    if start + WINDOW_US * 1e-6 > TSTOP_US * 1e-6:
+    if start + WINDOW_US * 1e-6 > (TSTOP_US + supply_ramp_us) * 1e-6:
         raise SystemExit(f"the search ended at {finished * 1e6:.1f} us, too late for the residual window")
     mean = bitstream.triangular_mean(run.bits(start, start + WINDOW_US * 1e-6))
     print(f"residual_mv = {bitstream.millivolts(mean):.4f}")

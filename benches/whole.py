@@ -61,7 +61,7 @@ class Run:
         return int(levels[4]), sum(int(level) << bit for bit, level in enumerate(levels[:4]))
 
 
-def run(vin_mv, offset_mv, search, tstop_us, power_from_us):
+def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=0.0):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not CONTROLLER.is_file():
@@ -76,7 +76,7 @@ def run(vin_mv, offset_mv, search, tstop_us, power_from_us):
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         ".options method=trap klu",
-        f".param vin_mv={vin_mv} offset_mv={offset_mv} search={search}",
+        f".param vin_mv={vin_mv} offset_mv={offset_mv} search={search} supply_ramp={supply_ramp_us}u",
         f".include {ROOT / 'benches/whole_circuit.cir'}",
         f".save {' '.join(TRACES)} " + " ".join(f"i({name})" for name in SOURCES),
         ".control",

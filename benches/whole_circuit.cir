@@ -3,14 +3,17 @@
 * ----------------------------------------------------------------------------
 * Parameters set by the command that includes this body: vin_mv (bridge
 * signal), offset_mv (bridge offset), search (1 runs the offset search),
-* tstop. The bridge, references and clock are the bench's.
+* supply_ramp (s, 0 for a supply that is up from the start), tstop. The
+* bridge, references and clock are the bench's.
 
 .include ../spice/integrator1.spice
 .include ../spice/integrator2.spice
 .include ../spice/modulator.spice
 
-* supply and reference, each through a source impedance
-vsupply vdd_source  0 {vdd}
+* supply and reference, each through a source impedance; a supply_ramp above
+* zero ramps the supply from 0 V over that time and delays the controller's
+* release by as much
+vsupply vdd_source  0 pwl(0 {supply_ramp > 0 ? 0 : vdd} {max(supply_ramp, 1n)} {vdd})
 rsupply vdd_source  vdd 0.5
 vrefp   refp_source 0 1.35
 rrefp   refp_source refp 50
@@ -32,7 +35,7 @@ vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclock clock_source clk 100
 
 * controller in Icarus; it is released at 2 us
-vrst    rst_source    0 pwl(0 0 2u 0 2.002u {vdd})
+vrst    rst_source    0 pwl(0 0 {2u + supply_ramp} 0 {2.002u + supply_ramp} {vdd})
 vsearch search_source 0 {search * vdd}
 atodigital [clk rst_source search_source bitstream] [dclk drst dsearch dbit] todigital
 .model todigital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
