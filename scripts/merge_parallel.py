@@ -11,8 +11,11 @@ triples the MOSFETs of the CCIA and doubles the cost of a whole-circuit
 clock. Transistors of one model with the same gate, body, length and channel
 nets become one device whose width, finger count and junction areas are the
 sums, the form the schematic itself uses (so mismatch scales with the total
-area, as it would not with m). Capacitor units with both plates on one net
-(the shorted dummies) are dropped. Every parasitic capacitor is kept.
+area, as it would not with m). Capacitor units between the same two nets
+become one instance with mf and m equal to their count, whose mismatch the
+kit's model divides by the root of mf, as for that many separate units.
+Capacitor units with both plates on one net (the shorted dummies) are
+dropped. Every parasitic capacitor is kept.
 """
 
 import re
@@ -63,6 +66,7 @@ def merge(text, cell):
     start, end, _ = netlist.subckt(lines, cell, MergeError)
 
     groups, order, kept = {}, [], []
+    units, unit_order = {}, []
     for line in lines[start + 1:end]:
         words = line.split()
         if not words or words[0][0] not in "Xx":
@@ -70,6 +74,15 @@ def merge(text, cell):
             continue
         nodes, model, parameters = _device(words)
         if "cap_mim" in model and len(nodes) == 2 and nodes[0] == nodes[1]:
+            continue
+        if "cap_mim" in model:
+            if len(nodes) != 2:
+                raise MergeError(f"{words[0]}: a capacitor unit needs two nodes")
+            key = (model, nodes[0], nodes[1], parameters.get("w"), parameters.get("l"))
+            if key not in units:
+                units[key] = [words[0], 0]
+                unit_order.append(key)
+            units[key][1] += 1
             continue
         if "fet" not in model:
             kept.append(line)
@@ -101,6 +114,10 @@ def merge(text, cell):
         merged.append(f"{group['name']} {first} {gate} {second} {body} {model} w={group['w']:.6g} l={length} "
                       f"nf={group['nf']:.0f} ad={drain_area:.6g} as={source_area:.6g} "
                       f"pd={drain_perimeter:.6g} ps={source_perimeter:.6g}")
+    for key in unit_order:
+        model, top, bottom, width, length = key
+        name, count = units[key]
+        merged.append(f"{name} {top} {bottom} {model} w={width} l={length} mf={count} m={count}")
     return "\n".join(lines[:start + 1] + merged + kept + lines[end:]) + "\n"
 
 

@@ -19,6 +19,8 @@ X2 tail inp outp vss sky130_fd_pr__nfet_01v8 ad=3 pd=12 as=0.5 ps=2 w=5 l=0.5
 X3 outp inp tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=8 w=5 l=1
 X4 outp bias tail vss sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=2 ps=8 w=5 l=0.5
 X5 inp outp sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
+X7 inp outp sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
+X8 outp inp sky130_fd_pr__cap_mim_m3_1 l=4.85 w=4.85
 X6 outp vdd vdd vdd sky130_fd_pr__pfet_01v8 ad='1.5k' pd=4 as=2 ps=8 w=2 l=0.5 nf=2
 C0 outp vss 1.5f
 .ends
@@ -43,7 +45,9 @@ def test_fingers_in_either_orientation_become_one_device():
 def test_other_length_gate_dummies_and_parasitics():
     found = devices(merging.merge(NETLIST, "amp"))
     assert "X3" in found and "X4" in found
-    assert "X0" not in found and "X5" in found
+    assert "X0" not in found and "X5" in found and "X7" not in found
+    assert found["X5"][1:3] == ["inp", "outp"] and "mf=2" in found["X5"] and "m=2" in found["X5"]
+    assert found["X8"][1:3] == ["outp", "inp"] and "m=1" in found["X8"]
     assert "C0 outp vss 1.5f" in merging.merge(NETLIST, "amp")
 
 
