@@ -7,7 +7,7 @@ from benches import whole
 from measure import bitstream
 
 VIN_MV = 5.0
-TSTOP_US = 110
+TSTOP_US = 80
 SETTLED_US = 27
 
 

@@ -2,14 +2,26 @@
 * offset.sp   input offset of the chopped CCIA and integrator 1
 * ----------------------------------------------------------------------------
 * One transient on one mismatch sample: the bridge balanced, then 50 uV across
-* it from 38.5 us, with integrator 1 reset in between. What chopping leaves of
-* the offset ramps integrator 1; measure.offset reads the ramps between whole
-* chop periods and refers them to the input through the step. The controller
-* runs the chop phases (search off), and the DAC plates sit at vcm, so no loop
-* is closed. d_cosim cannot be run twice in one session, so there is one run.
+* it, with integrator 1 reset in between. What chopping leaves of the offset
+* ramps integrator 1; measure.offset reads the ramps between whole chop
+* periods and refers them to the input through the step. No loop is closed,
+* so the bench drives clock, chop, rz and reset itself, as the controller
+* does with search off, and the DAC plates sit at vcm.
 
 .include ../spice/integrator1.spice
-.options method=trap klu
+* Truncation error is held to trtol=1, which ngspice also sets whenever XSPICE
+* devices are present. At the default of 7 the phase generator's chop output
+* toggled at clock edges in a slow_cold mismatch sample.
+.options method=trap klu trtol=1
+
+* ----------------------------------------------------------------------------
+* Segment timing
+* ----------------------------------------------------------------------------
+.param reset_end  = 2.25u
+.param chop_start = 4.75u
+.param zero_end   = 20.5u
+.param step_at    = 22.5u
+.param step_end   = 23.0u
 
 * supply and common mode
 vsupply vdd        0 {vdd}
@@ -18,8 +30,8 @@ rvcm    vcm_source vcm 50
 
 * balanced bridge of 2 kOhm arms; each half's excitation steps by 50 uV in
 * opposite senses, which puts 50 uV across the outputs at the same common mode
-vexcitep excitep 0 pwl(0 {vdd} 38.5u {vdd} 38.502u {vdd + 50u})
-vexciten exciten 0 pwl(0 {vdd} 38.5u {vdd} 38.502u {vdd - 50u})
+vexcitep excitep 0 pwl(0 {vdd} {step_at} {vdd} {step_at + 2n} {vdd + 50u})
+vexciten exciten 0 pwl(0 {vdd} {step_at} {vdd} {step_at + 2n} {vdd - 50u})
 rtopp    excitep inp 2k
 rbottomp inp     0   2k
 rtopn    exciten inn 2k
@@ -29,14 +41,22 @@ rbottomn inn     0   2k
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 249n 500n)
 rclock clock_source clk 100
 
-* controller, released at 2 us, search off
-vrst rst_source 0 pwl(0 0 2u 0 2.002u {vdd})
-atodigital [clk rst_source 0 0] [dclk drst dsearch dbit] todigital
-.model todigital adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)
-acontroller [dclk drst dsearch dbit] [dchop drz dreset dc4 dc3 dc2 dc1 dc0 ddone] null controller
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/controller.vvp"]
-atoanalog [dchop drz dreset] [chop rz reset] toanalog
-.model toanalog dac_bridge(out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n)
+* Reset is high at the operating point and falls on a falling clock edge. The
+* controller's outputs are low in ngspice's operating point and rz sits at
+* half the supply until its first clock edge, which left the CCIA out of reset
+* there.
+vreset reset_source 0 pwl(0 {vdd} {reset_end + 0.5n} {vdd} {reset_end + 1.5n} 0)
+rreset reset_source reset 100
+
+* rz high while the clock is low and throughout reset. Its edges lag the
+* clock's by 1.5 ns, as the controller's do: edges at the same instant made
+* the phase generator's chop output flip back for td in fast_hot samples.
+vrz rz_source 0 pulse({vdd} 0 {reset_end + 251.5n} 1n 1n 249n 500n)
+rrz rz_source rz 100
+
+* chop toggles after every fifth falling clock edge once reset is released
+vchop chop_source 0 pulse(0 {vdd} {chop_start + 0.5n} 1n 1n {2.5u - 1n} 5u)
+rchop chop_source chop 100
 
 * bias, phases, CCIA and integrator 1
 xbias  vdd 0 ibias_ccia ibias_ota1 ibias_ota2 ibias_phase bias
@@ -45,8 +65,12 @@ xccia  vdd 0 inp inn ccia_outp ccia_outn dacp dacn
 + offp3 offp2 offp1 offp0 offn3 offn2 offn1 offn0 chop_p chopb_p reset ibias_ccia vcm ccia
 xint1  vdd 0 ccia_outp ccia_outn int1_outp int1_outn chop_p chopb_p vcm ibias_ota1 int1_reset integrator1
 
-* integrator 1 held with the CCIA, then reset again between the segments
-vint1reset int1_reset_source 0 pwl(0 {vdd} 6.8u {vdd} 6.802u 0 36.5u 0 36.502u {vdd} 39u {vdd} 39.002u 0)
+* integrator 2's bias output sinks from vdd, as its folded cascode would
+ribias_ota2 vdd ibias_ota2 50k
+
+* integrator 1 held with the CCIA, then reset again around the step
+vint1reset int1_reset_source 0 pwl(0 {vdd} {reset_end + 50n} {vdd} {reset_end + 52n} 0
++ {zero_end} 0 {zero_end + 2n} {vdd} {step_end} {vdd} {step_end + 2n} 0)
 rint1reset int1_reset_source int1_reset 1k
 
 * feedback and offset DAC plates parked at vcm through their switches and taps
@@ -68,7 +92,7 @@ xr2n int1_outn vcm 0 sky130_fd_pr__res_high_po_0p35 L=401 mult=1 m=1
 .save v(int1_outp) v(int1_outn) v(chop_p) v(xccia.oap) v(xccia.oan)
 
 .control
-tran 10n 68u
+tran 10n 35.5u
 wrdata offset.txt v(int1_outp) v(int1_outn) v(chop_p) v(xccia.oap) v(xccia.oan)
 .endc
 .end

@@ -217,3 +217,31 @@ schematic simulations at the corner named, run with ``make sim``.
    The offset bench first ran its calibration as a second transient after
    ``reset``; Icarus refuses to restart a finished simulation ("This VVP
    simulation has already run"), so both segments now share one transient.
+
+4.4 Chop output toggling at clock edges in the offset bench
+   Driven from the bench instead of the controller, the offset deck holds no
+   XSPICE device, so ngspice kept its default truncation tolerance (trtol 7)
+   instead of the 1 that it sets beside XSPICE. In mismatch sample 1 at
+   slow_cold the phase generator's chop output then also toggled te and
+   te + td after falling clock edges inside a chop period. The deck sets
+   trtol=1, which gives one edge a half period. The whole-circuit deck at the
+   XSPICE override xtrtol=7 read 4.461 mV instead of 5.005 mV at typical, so
+   no deck loosens it.
+
+4.5 Controller outputs low at the operating point
+   ngspice evaluates no d_cosim model in the operating point, and the
+   controller's asynchronous reset sees no falling edge of rst_n at time zero.
+   Reset and chop therefore stayed low, and rz at half the supply, until the
+   first falling clock edge at 250 ns. The operating point of the offset
+   bench thus had the CCIA out of reset and integrator 1 at a 0.19 V
+   differential state at slow_cold. The offset bench closes no loop and now
+   drives clock, chop, rz and reset itself, with reset high at the operating
+   point.
+
+4.6 Chop output flipping back at a clock edge in the offset bench
+   With rz from the bench switching at the same instant as the clock, the
+   phase generator's chop output flipped back te after a rising clock edge
+   and returned td later in three of ten fast_hot mismatch samples. The
+   controller's rz lags the clock by its bridge delay. The bench's rz now
+   lags the clock edges by 1.5 ns, and fast_hot samples 1 and 2 show one chop
+   edge a half period.

@@ -25,9 +25,9 @@ import numpy as np
 from measure import bitstream
 
 STEP_UV = 50.0
-ZERO_S = (10e-6, 36e-6)
-STEP_S = (41e-6, 67e-6)
-PERIODS = 3
+ZERO_S = (5.5e-6, 20.5e-6)
+STEP_S = (23.5e-6, 35.5e-6)
+PERIODS = 1
 
 
 def period_average(time, trace, edges, first, count):

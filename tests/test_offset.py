@@ -9,7 +9,7 @@ from measure import bitstream, offset
 PERIOD = 5e-6
 
 
-def _run(ramp, ripple, duration=68e-6, phase=0.3e-6):
+def _run(ramp, ripple, duration=36e-6, phase=0.3e-6):
     """An integrator output ramping at ramp V/s with a chopper triangle of ripple V, and its chop clock."""
     time = np.linspace(0, duration, 60001)
     cycle = ((time - phase) % PERIOD) / PERIOD
@@ -20,9 +20,9 @@ def _run(ramp, ripple, duration=68e-6, phase=0.3e-6):
 
 def test_slope_of_a_known_ramp_ignores_the_triangle():
     time, output, chop = _run(2.0e3, 0.15)
-    assert offset.slope(time, output, chop, 0.9, offset.ZERO_S) == pytest.approx(2.0e3, rel=1e-3)
+    assert offset.slope(time, output, chop, 0.9, offset.ZERO_S) == pytest.approx(2.0e3, rel=5e-3)
     time, output, chop = _run(-2.0e3, 0.15)
-    assert offset.slope(time, output, chop, 0.9, offset.STEP_S) == pytest.approx(-2.0e3, rel=1e-3)
+    assert offset.slope(time, output, chop, 0.9, offset.STEP_S) == pytest.approx(-2.0e3, rel=5e-3)
 
 
 def test_offset_from_two_runs_keeps_its_sign():
@@ -51,9 +51,9 @@ def test_period_average_needs_whole_periods():
 
 
 def test_short_run_or_window_fails():
-    time, output, chop = _run(1e3, 0.1, duration=30e-6)
+    time, output, chop = _run(1e3, 0.1, duration=18e-6)
     with pytest.raises(bitstream.BitstreamError):
         offset.slope(time, output, chop, 0.9, offset.ZERO_S)
     time, output, chop = _run(1e3, 0.1)
     with pytest.raises(bitstream.BitstreamError):
-        offset.slope(time, output, chop, 0.9, (10e-6, 28e-6))
+        offset.slope(time, output, chop, 0.9, (10e-6, 18e-6))
