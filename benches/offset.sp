@@ -17,14 +17,15 @@
 * ----------------------------------------------------------------------------
 * Segment timing
 * ----------------------------------------------------------------------------
-.param reset_end  = 2.25u
-.param chop_start = 4.75u
-.param zero_end   = 20.5u
-.param step_at    = 22.5u
-.param step_end   = 23.0u
+.param reset_end  = 3.25u
+.param chop_start = 5.75u
+.param zero_end   = 21.5u
+.param step_at    = 23.5u
+.param step_end   = 24.0u
 
-* supply and common mode
-vsupply vdd        0 {vdd}
+* supply from 0 V over 1 us, so that the operating point is taken unpowered
+* and converges at every corner and sample; common mode
+vsupply vdd        0 pwl(0 0 1u {vdd})
 vvcm    vcm_source 0 0.90
 rvcm    vcm_source vcm 50
 
@@ -92,7 +93,7 @@ xr2n int1_outn vcm 0 sky130_fd_pr__res_high_po_0p35 L=401 mult=1 m=1
 .save v(int1_outp) v(int1_outn) v(chop_p) v(xccia.oap) v(xccia.oan)
 
 .control
-tran 10n 35.5u
+tran 10n 36.5u
 wrdata offset.txt v(int1_outp) v(int1_outn) v(chop_p) v(xccia.oap) v(xccia.oan)
 .endc
 .end

@@ -12,7 +12,7 @@ SETTLE_US = 5
 WINDOW_US = 40
 
 
-def main(supply_ramp_us=0.0):
+def main(supply_ramp_us=whole.SUPPLY_RAMP_US):
     run = whole.run(0.0, OFFSET_MV, 1, TSTOP_US + supply_ramp_us, 0, supply_ramp_us)
     finished = run.rise("v(done)")
     start = finished + SETTLE_US * 1e-6

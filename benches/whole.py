@@ -16,6 +16,14 @@ from pathlib import Path
 from measure import bitstream
 
 ROOT = Path(__file__).resolve().parents[1]
+
+# Every run powers up from 0 V: the operating point is then taken with the
+# supply at zero, which converges at every corner, and the controller holds
+# the IP in reset until 2 us after the ramp. With the supply up at the
+# operating point, ngspice solves it with the controller's outputs low (it
+# evaluates no d_cosim model there), and at slow_cold the transient fallback
+# failed with the CCIA and integrators out of reset.
+SUPPLY_RAMP_US = 1.0
 CONTROLLER = ROOT / "build/rtl/controller.vvp"
 SOURCES = {"vsupply": "vdd", "vrefp": 1.35, "vrefn": 0.45, "vvcm": 0.90}
 TRACES = ["v(clk)", "v(bitstream)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
@@ -61,7 +69,7 @@ class Run:
         return int(levels[4]), sum(int(level) << bit for bit, level in enumerate(levels[:4]))
 
 
-def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=0.0):
+def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=SUPPLY_RAMP_US):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not CONTROLLER.is_file():

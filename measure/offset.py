@@ -25,8 +25,8 @@ import numpy as np
 from measure import bitstream
 
 STEP_UV = 50.0
-ZERO_S = (5.5e-6, 20.5e-6)
-STEP_S = (23.5e-6, 35.5e-6)
+ZERO_S = (6.5e-6, 21.5e-6)
+STEP_S = (24.5e-6, 36.5e-6)
 PERIODS = 1
 
 

@@ -9,7 +9,7 @@ from measure import bitstream, offset
 PERIOD = 5e-6
 
 
-def _run(ramp, ripple, duration=36e-6, phase=0.3e-6):
+def _run(ramp, ripple, duration=37e-6, phase=0.3e-6):
     """An integrator output ramping at ramp V/s with a chopper triangle of ripple V, and its chop clock."""
     time = np.linspace(0, duration, 60001)
     cycle = ((time - phase) % PERIOD) / PERIOD
