@@ -38,8 +38,9 @@ its reason.
        first planned, leaves the OTA open loop). Every transient bench takes
        its operating point in reset.
      - Offset bench, ``ccia_dc`` row (chopped-domain DC output of every
-       sample within 20 mV). Pending: the slow_cold run from supply ramp
-       through reset and search, and the long model run at fast_hot.
+       sample within 20 mV), and the slow_cold run from a supply ramp
+       through reset and the search (section 4). Pending: the long model
+       run at fast_hot.
    * - 2
      - Chop edges timed from the clock: with te = 40 ns and td = 60 ns the
        CCIA had 20 to 80 ns to settle the DAC return before the output
@@ -440,3 +441,30 @@ schematic and the CCIA extracted from its layout. Every figure is met.
      - -10.36
      - 
      - 
+
+4. Whole circuit from a supply ramp at slow_cold
+=================================================
+
+``make ramp_search`` runs the whole circuit at slow_cold (ss, 1.62 V,
+-40 C, high R and C) with the CCIA extracted: the supply ramps from 0 V to
+1.62 V in 10 us, the controller is released 2 us later, and the +9 mV bridge
+offset is searched and its residual read as in the search bench. The run on
+commit 61fbcbb (the CCIA's netlist then merged its transistor fingers but not
+yet its capacitor units) converged in its operating point by dynamic gmin
+stepping and gave the figures below. It took 54 minutes of wall time as one
+ngspice process on an 8-core machine that was not saturated, so about 54
+CPU-minutes (5.5 s a clock).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Residual after the search
+     - -0.063 mV (limit 0.5 mV)
+   * - Offset code
+     - +12 (9.0 mV)
+   * - Search done
+     - 246.75 us after the start of the ramp
+   * - Failures
+     - none
