@@ -252,7 +252,10 @@ integrator 2's swing (0.246 V, below 0.25) at ff, 1.62 V and 85 C, and the
 CCIA settling measurement, which found no value at that corner. Sections 2.7,
 3.8, 3.9 and 1.12 of the design failures give the causes and fixes. The
 table gives the second run, on commit 0b4f5d7, with every block on its
-schematic and the CCIA extracted from its layout. Every figure is met.
+schematic and the CCIA extracted from its layout. Every figure is met. The
+CCIA's pseudo-resistor wells and reset-tee deep n-wells moved to the follower
+outputs after this run (commit ef5becb), and its loop and offset DAC benches
+were run again at the three locked corners only.
 
 .. list-table::
    :header-rows: 1
@@ -449,7 +452,7 @@ schematic and the CCIA extracted from its layout. Every figure is met.
 -40 C, high R and C) with the CCIA extracted: the supply ramps from 0 V to
 1.62 V in 10 us, the controller is released 2 us later, and the +9 mV bridge
 offset is searched and its residual read as in the search bench. The run on
-commit 61fbcbb (the CCIA's netlist then merged its transistor fingers but not
+commit 1c32b09 (the CCIA's netlist then merged its transistor fingers but not
 yet its capacitor units) converged in its operating point by dynamic gmin
 stepping and gave the figures below. It took 54 minutes of wall time as one
 ngspice process on an 8-core machine that was not saturated, so about 54
