@@ -172,6 +172,20 @@ its reason.
      - Open: the controller's self-checking bench, which must drop search
        after done and check that the code holds, is not built yet (pending
        list).
+   * - 15
+     - Well junctions that the layout adds on high-impedance nodes: the
+       n-wells of the pseudo-resistors on vgp and vgn face the substrate,
+       and the reset tees' p-wells sit in a deep n-well on vdd. At fast_hot
+       the kit's diode models give 170 fA and 365 fA, which move the virtual
+       grounds by -25 and +20 mV against the follower outputs, and a 20%
+       leakage mismatch moves the CCIA output by 5.6 mV.
+     - medium
+     - Every pseudo-resistor well and both tee deep n-wells sit on the
+       follower output (lsp or lsn) of their side, so each junction is held
+       near zero bias; the simulated shift falls below 0.1 mV.
+     - Estimated once with the kit's diode models added to a DC run of the
+       noise bench at typical and fast_hot. Magic's C-only extraction
+       carries no well junction, so no row covers it.
 
 2. CPU time
 ===========

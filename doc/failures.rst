@@ -98,6 +98,15 @@ schematic simulations at the corner named, run with ``make sim``.
    error is now referred to its level 200 ns after the return, and the slow
    time constant is read where it falls from 1% to 0.1% of the pulse.
 
+1.13 Well junctions on the virtual grounds and reset tees
+   The first layout put each pseudo-resistor on a virtual ground in an
+   n-well on that virtual ground, which adds a diode to the substrate, and
+   the reset tees' isolated p-wells in a deep n-well on vdd, which feeds
+   leakage into the tee node. With the kit's diode models at fast_hot the
+   two move the virtual grounds by -25 and +20 mV and nearly cancel, which
+   holds only while their leakages match. The wells now sit on the follower
+   outputs lsp and lsn, and the tees are two deep n-wells, one on each.
+
 2. Integrators
 ==============
 
