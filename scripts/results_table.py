@@ -41,12 +41,28 @@ def limit(row):
     return "printed only"
 
 
-def source(row, entry):
+def holds_ccia(config, bench):
+    """Whether a bench of the configuration instantiates the drawn CCIA."""
+    benches = {entry["name"]: entry for entry in tomllib.loads(config.read_text()).get("bench", [])}
+    entry = benches.get(bench)
+    if entry is None:
+        return False
+    if "cell" in entry:
+        cells = entry["cell"] if isinstance(entry["cell"], list) else [entry["cell"]]
+        return "ccia" in cells
+    deck = (ROOT / entry["deck"]).read_text().replace("\n+", " ")
+    return any(line.split() and line.split()[0][0] in "xX" and line.split()[-1] == "ccia"
+               for line in deck.splitlines())
+
+
+def source(row, entry, config):
     bench = row["figure"].split(".")[0]
     if bench in MODEL_BENCHES:
         return "model"
     if bench in LOGIC_BENCHES:
         return "logic"
+    if holds_ccia(config, bench):
+        return "transistors, CCIA extracted, other blocks schematic"
     return f"transistors, {entry.get('netlist') or 'netlist not named'}"
 
 
@@ -70,7 +86,7 @@ def table(folder, run):
         else:
             figure, where, worst = "", "", {}
         status = "stretch, printed" if row.get("stretch") else "met" if item.get("status") == "pass" else "open" if item.get("pending") else "not met" if item else "not run"
-        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status} | {source(row, worst) if found else ''} |")
+        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status} | {source(row, worst, config) if found else ''} |")
     return "\n".join(lines) + "\n"
 
 

@@ -32,11 +32,14 @@ successive-approximation search at start-up.
 
 ## Results
 
-Every figure below comes from the sign-off run named in the table's first
-line. Transistor figures are simulated on the schematic netlists with
-estimated wire loads; no block is drawn yet, and the model is not built yet.
-The noise density is an estimate from .noise with the choppers held static,
-since ngspice has no periodic noise analysis.
+Every figure below comes from the sign-off run named above each table. The
+CCIA is simulated as Magic's extraction of its layout (capacitance only, with
+parallel fingers and capacitor units merged by scripts/merge_parallel.py) in
+every bench that holds it; the other blocks are simulated on their schematic
+netlists with estimated wire loads. The model is not built yet. The noise
+density is an estimate from .noise with the choppers held static, since
+ngspice has no periodic noise analysis. Design data, reviews and failures
+are in `doc/`.
 
 <!-- results: begin -->
 Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit d550ba7 (verdict SIGNOFF OPEN), written by scripts/results_table.py.
