@@ -190,30 +190,23 @@ its reason.
 2. CPU time
 ===========
 
-The review's budget assumed 0.6 to 1.3 s of ngspice per clock period for
-about 420 MOSFETs. The first cut holds about 370 MOSFETs after the DACs were
-redrawn (section 4.1 of the design failures), and the table gives what the
-function bench printed as ``cpu_s_per_clock`` in the ``.ci/run`` of commit
-d550ba7 on a clean clone, where eight ngspice runs shared eight cores.
+The whole-circuit benches dominate the sign-off. The final ``.ci/run`` on a
+clean clone of commit a8e0ce6, with an empty HOME on an 8-core machine, took
+58.5 minutes of wall time and 251.8 CPU-minutes in all (the CCIA's own
+sign-off 0.6 minutes of wall time). Both are above the 30-minute and
+200-CPU-minute budget, and the overrun stands in the pending list. The
+transistor search is one ngspice run of 574 clocks at the typical corner and
+took about 55 minutes on its own, so it sets the wall time. The function
+bench printed 6.46 s of ngspice per clock at slow_cold in that run.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - s of ngspice per clock period
-   * - typical
-     - 2.42
-   * - slow_cold
-     - 4.23
-   * - fast_hot
-     - 2.42
-
-The first whole-circuit run, before the solver settings and the DACs were
-changed, took 10.5 s a period. That CI run took 2,086 s of wall time (34.8
-minutes) with an empty HOME, of which the search bench (624 periods at
-typical, started after the 30 offset samples) was the last to finish. It is
-above the 30 minute aim and under the 40 minutes at which the plan shortens
-run lengths, so every run keeps its length.
+The offset bench was shortened from 68 to 36.5 us and driven from bench
+sources, and the function bench from 110 to 80 us, each checked against its
+error budget (design failures, sections 4.4 to 4.6). The drawn CCIA is
+simulated with parallel fingers and capacitor units merged, which brings a
+20-clock whole-circuit run from 191 s (Magic's netlist as extracted) to
+100 s, against 99 s on the schematic. Solver settings that were measured and
+rejected: xtrtol=7 (the +5 mV input read 4.461 mV), xtrtol=2 (supply current
+off by 1.4%) and bypass=1 (-0.058 mV on the +5 mV reading).
 
 3. Crossed corners
 ==================

@@ -42,50 +42,63 @@ ngspice has no periodic noise analysis. Design data, reviews and failures
 are in `doc/`.
 
 <!-- results: begin -->
-Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit d550ba7 (verdict SIGNOFF OPEN), written by scripts/results_table.py.
+Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit a8e0ce6 with an empty HOME (verdict SIGNOFF FAIL), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
-| noise_density | at most 30 nV/rtHz | 17.15 nV/rtHz | fast_hot | met | transistors, schematic |
-| offset | -100 to 100 uV | -48.54 uV | slow_cold, 3sigma of 10 samples | met | transistors, schematic |
-| residual_transistors | -0.5 to 0.5 mV | -0.054 mV | typical | met | transistors, schematic |
+| residual_transistors | -0.5 to 0.5 mV | -0.0211 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
+| function_typical | 4.75 to 5.25 mV | 4.928 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
+| function | 4.75 to 5.25 mV | 4.914 mV | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
+| power | at most 2.5 mW | 0.98 mW | typical | met | transistors, CCIA extracted, other blocks schematic |
+| noise_density | at most 30 nV/rtHz | 16.54 nV/rtHz | typical | met | transistors, CCIA extracted, other blocks schematic |
+| offset | -100 to 100 uV |   |  | not met |  |
 | residual_model | -0.5 to 0.5 mV |   |  | open |  |
-| offset_span | at least 10.5 mV | 11.25 mV | fast_hot | met | transistors, schematic |
+| offset_span | at least 10.5 mV | 11.27 mV | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
 | qnoise_rz | at most 9.48 nV/rtHz |   |  | open |  |
 | qnoise_dac_phase | printed only |   |  | stretch, printed |  |
 | sndr | at least 72 dB |   |  | open |  |
-| power | at most 2.5 mW | 0.9849 mW | typical | met | transistors, schematic |
 | agreement | -1 to 1 % FS |   |  | open |  |
 | inl | at most 50 ppm FS |   |  | stretch, printed |  |
-| function_typical | 4.75 to 5.25 mV | 4.975 mV | typical | met | transistors, schematic |
-| function | 4.75 to 5.25 mV | 4.941 mV | slow_cold | met | transistors, schematic |
-| ccia_pm | at least 50 deg | 106.6 deg | fast_hot | met | transistors, schematic |
-| ccia_cm_pm | at least 45 deg | 67.8 deg | fast_hot | met | transistors, schematic |
-| integrator1_pm | at least 50 deg | 71.07 deg | fast_hot | met | transistors, schematic |
-| integrator1_cm_pm | at least 45 deg | 60.11 deg | fast_hot | met | transistors, schematic |
-| integrator2_pm | at least 50 deg | 58.28 deg | slow_cold | met | transistors, schematic |
-| integrator2_cm_pm | at least 45 deg | 71.5 deg | fast_hot | met | transistors, schematic |
+| ccia_pm | at least 50 deg | 103.4 deg | typical | met | transistors, CCIA extracted, other blocks schematic |
+| ccia_cm_pm | at least 45 deg | 67.47 deg | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
+| integrator1_pm | at least 50 deg | 74.84 deg | fast_hot | met | transistors, schematic |
+| integrator1_cm_pm | at least 45 deg | 61.4 deg | fast_hot | met | transistors, schematic |
+| integrator2_pm | at least 50 deg | 55.31 deg | fast_hot | met | transistors, schematic |
+| integrator2_cm_pm | at least 45 deg | 70.85 deg | fast_hot | met | transistors, schematic |
 | startup_current | at least 2 uA | 6.942 uA | slow_cold | met | transistors, schematic |
-| startup_time | at most 20 us | 0 us | typical | met | transistors, schematic |
+| startup_time | at most 20 us | 1.986 us | slow_cold | met | transistors, schematic |
 | logic_bench | at most 0  |   |  | open |  |
 | logic_reset | at most 0  |   |  | open |  |
 | logic_setup_slack | at least 0  |   |  | open |  |
 | logic_hold_slack | at least 0  |   |  | open |  |
 | logic_route | at most 0  |   |  | open |  |
-| phase_gap_rz | 85 to 150 ns | 90.06 ns | fast_hot | met | transistors, schematic |
-| phase_gap_dac | at least 100 ns | 105.5 ns | slow_cold | met | transistors, schematic |
-| phase_te | 20 to 40 ns | 21.56 ns | fast_hot | met | transistors, schematic |
-| phase_dac_width | 247.5 to 252.5 ns | 250.1 ns | typical | met | transistors, schematic |
-| phase_nonoverlap | 5 to 10 ns | 8.541 ns | slow_cold | met | transistors, schematic |
+| phase_gap_rz | 85 to 150 ns | 125 ns | slow_cold | met | transistors, schematic |
+| phase_gap_dac | at least 100 ns | 117.2 ns | slow_cold | met | transistors, schematic |
+| phase_te | 20 to 40 ns | 39.44 ns | slow_cold | met | transistors, schematic |
+| phase_dac_width | 247.5 to 252.5 ns | 249.8 ns | slow_cold | met | transistors, schematic |
+| phase_nonoverlap | 5 to 10 ns | 5.904 ns | fast_hot | met | transistors, schematic |
 | quantizer_delay | at most 15 ns | 3.192 ns | slow_cold | met | transistors, schematic |
-| chopper_ron | at most 500 Ohm | 389.9 Ohm | slow_cold | met | transistors, schematic |
-| ccia_settle | at most 21.4 ns | 11.41 ns | slow_cold | met | transistors, schematic |
-| ccia_dc | -20 to 20 mV | 3.727 mV | fast_hot sample 2 | met | transistors, schematic |
-| ccia_chopped_gain | -13.1 to -9.7 V/V | -10.3 V/V | fast_hot | met | transistors, schematic |
-| integrator1_eps | at most 0.1 % | 0.05953 % | fast_hot | met | transistors, schematic |
-| integrator1_swing | at least 0.35 V | 0.5167 V | slow_cold | met | transistors, schematic |
-| integrator2_swing | at least 0.25 V | 0.4447 V | slow_cold | met | transistors, schematic |
+| chopper_ron | at most 500 Ohm | 371.9 Ohm | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
+| ccia_settle | at most 21.4 ns | 18.57 ns | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
+| ccia_dc | -20 to 20 mV |   |  | not met |  |
+| ccia_chopped_gain | -13.1 to -9.7 V/V | -10.24 V/V | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
+| integrator1_eps | at most 0.1 % | 0.04905 % | fast_hot | met | transistors, schematic |
+| integrator1_swing | at least 0.35 V | 0.5306 V | slow_cold | met | transistors, schematic |
+| integrator2_swing | at least 0.25 V | 0.4734 V | fast_hot | met | transistors, schematic |
+
+Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of commit a8e0ce6 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+
+| Row | Limit | Worst | Where | Status | Simulated on |
+|---|---|---|---|---|---|
+| noise_density | at most 30 nV/rtHz | 16.54 nV/rtHz | typical | met | transistors, CCIA extracted, other blocks schematic |
 <!-- results: end -->
+
+The offset and ccia_dc rows give no figure in that run because one of their
+30 mismatch runs (fast_hot, sample 7) failed its measurement: the phase
+generator's chop output flipped back for one td at a clock edge, so the
+calibration step read the wrong way. The same deck run again with more nodes
+saved showed no such edge. The 29 other runs are recorded in the run's
+values.csv; the cause is still open.
 
 ## Tools
 
