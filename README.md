@@ -96,9 +96,11 @@ Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of comm
 The offset and ccia_dc rows give no figure in that run because one of their
 30 mismatch runs (fast_hot, sample 7) failed its measurement: the phase
 generator's chop output flipped back for one td at a clock edge, so the
-calibration step read the wrong way. The same deck run again with more nodes
-saved showed no such edge. The 29 other runs are recorded in the run's
-values.csv; the cause is still open.
+calibration step read the wrong way. It reproduces with
+`signoff sim signoff/modulator.toml offset --corner fast_hot --samples 10`
+(sample 7 again), so it follows that sample's mismatch; the deck run by hand
+without signoff's start-up settings shows no such edge. The 29 other runs are
+recorded in the run's values.csv; the cause is still open.
 
 ## Tools
 
