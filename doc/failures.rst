@@ -204,6 +204,15 @@ schematic simulations at the corner named, run with ``make sim``.
    high R and C both effects add. At W 1 the gap is 5.37 to 9.69 ns at all
    six corners run.
 
+3.10 td latch flipped at the RZ start in one fast_hot mismatch sample (open)
+   In the offset bench at fast_hot, mismatch sample 7, the td latch output
+   (chop_late) dropped to 0 as clk_late fell while its input (chop_sync) was
+   high and fire was low, so the chop output flipped for one td and the
+   offset measurement of that sample failed. The latch holds its state through
+   a weak feedback inverter (W 0.42, L 0.5), which a disturbance at the
+   clk_late edge can overturn. Not fixed yet; a stronger keeper or a hold
+   path that does not switch at clk_late is the planned change.
+
 4. Whole circuit
 ================
 
