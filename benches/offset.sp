@@ -11,7 +11,8 @@
 .include ../spice/integrator1.spice
 * Truncation error is held to trtol=1, which ngspice also sets whenever XSPICE
 * devices are present. At the default of 7 the phase generator's chop output
-* toggled at clock edges in a slow_cold mismatch sample.
+* toggled at clock edges in a slow_cold mismatch sample. measure.offset fails
+* a run whose chop edges are not half a chop period apart.
 .options method=trap klu trtol=1
 
 * ----------------------------------------------------------------------------

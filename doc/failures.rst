@@ -204,14 +204,37 @@ schematic simulations at the corner named, run with ``make sim``.
    high R and C both effects add. At W 1 the gap is 5.37 to 9.69 ns at all
    six corners run.
 
-3.10 td latch flipped at the RZ start in one fast_hot mismatch sample (open)
+3.10 Latch states jumping at clock edges in the offset bench
    In the offset bench at fast_hot, mismatch sample 7, the td latch output
    (chop_late) dropped to 0 as clk_late fell while its input (chop_sync) was
    high and fire was low, so the chop output flipped for one td and the
-   offset measurement of that sample failed. The latch holds its state through
-   a weak feedback inverter (W 0.42, L 0.5), which a disturbance at the
-   clk_late edge can overturn. Not fixed yet; a stronger keeper or a hold
-   path that does not switch at clk_late is the planned change.
+   offset measurement of that sample failed. Saving every phase generator
+   node showed the latch nodes (hold, its keeper output and chop_late) moving
+   from 1.98 V to 0 inside one 0.56 ns time step, with chop_sync, fire and
+   both supplies still, and trap's alternating-sign ringing on the nodes
+   around them. The same jump, at other clock edges, was found in sample 1,
+   whose offset figure had passed with a 20 ns chop glitch in its window.
+   Each latch node was a few fF, so a full swing carried less charge than
+   ngspice's charge tolerance (10 fC) and truncation-error control never
+   rejected the step. Measured on fast_hot samples 1, 3, 4, 5 and 7:
+
+   - full-strength keepers (L 0.15) in all five latches: glitches in samples
+     4, 5 and 7 at other edges (sample 4 with gear too);
+   - trap, trtol 7: 14 glitch edges in sample 1;
+   - trap, trtol 7, chgtol 1e-16: glitches in samples 1 and 7;
+   - trap, trtol 1, chgtol 1e-16: sample 7 clean, about twice the CPU time;
+   - gear, trtol 7: glitches in sample 1;
+   - gear, trtol 1: 1.3 times the CPU; samples 1, 2, 4, 5 and 7 clean,
+     sample 3 glitched at 21.52 us;
+   - an ideal 20 fF on each of the ten latch nodes, trap, trtol 1: samples
+     1, 3 and 7 clean, 1.1 times the CPU.
+
+   Fix: each node that a transmission gate writes and a keeper holds (the td
+   latch and both flip-flops) carries a 3 x 3 um MIM capacitor of about
+   20 fF; the keeper outputs stay small, so the weak keepers follow a new
+   state before their gate closes again. measure.offset now fails any run
+   whose chop edges are not half a chop period apart, so a glitch can no
+   longer pass as a figure.
 
 4. Whole circuit
 ================

@@ -14,6 +14,10 @@ slope = k (Vin + Vos):
 
 The CCIA's DC output in its chopped domain is the average of oap - oan over
 the same whole chop periods of run zero.
+
+Every chop edge after the first must follow the one before it by half a chop
+period: a chop output that toggles more often, or skips an edge, makes both
+ramps meaningless, so such a run fails instead of giving a value.
 """
 
 import os
@@ -28,6 +32,8 @@ STEP_UV = 50.0
 ZERO_S = (6.5e-6, 21.5e-6)
 STEP_S = (24.5e-6, 36.5e-6)
 PERIODS = 1
+HALF_PERIOD_S = 2.5e-6  # five clocks of 500 ns, as the bench drives chop
+EDGE_TOLERANCE = 0.1    # of a half period; te and td move an edge by under 0.2 us
 
 
 def period_average(time, trace, edges, first, count):
@@ -50,6 +56,20 @@ def slope(time, output, chop, level, window, periods=PERIODS):
     return (late - early) / (late_at - early_at)
 
 
+def check_chop(time, chop, level, half_period=HALF_PERIOD_S, tolerance=EDGE_TOLERANCE):
+    """Fail unless the chop output's edges, rising and falling, come every half period."""
+    edges = np.sort(np.concatenate([bitstream.crossings(time, chop, level, falling=False),
+                                    bitstream.crossings(time, chop, level, falling=True)]))
+    if edges.size < 2:
+        raise bitstream.BitstreamError(f"the chop output has {edges.size} edges")
+    gaps = np.diff(edges)
+    wrong = np.nonzero(np.abs(gaps - half_period) > tolerance * half_period)[0]
+    if wrong.size:
+        listed = ", ".join(f"{edges[i + 1] * 1e6:.3f} us after {gaps[i] * 1e6:.3f} us" for i in wrong[:4])
+        raise bitstream.BitstreamError(f"the chop output has {wrong.size} edges off its half period: {listed}")
+    return edges.size
+
+
 def offset_uv(slope_zero, slope_step, step_uv=STEP_UV):
     gain = slope_step - slope_zero
     if not np.isfinite(gain) or gain == 0:
@@ -63,6 +83,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     time, outp, outn, chop, oap, oan = bitstream.read_table(folder / "offset.txt", 5)
+    check_chop(time, chop, vdd / 2)
     slopes = {name: slope(time, outp - outn, chop, vdd / 2, window) for name, window in (("zero", ZERO_S), ("step", STEP_S))}
     edges = bitstream.crossings(time, chop, vdd / 2, falling=False)
     dc, _ = period_average(time, oap - oan, edges[(edges > ZERO_S[0]) & (edges < ZERO_S[1])], 0, PERIODS)

@@ -57,3 +57,24 @@ def test_short_run_or_window_fails():
     time, output, chop = _run(1e3, 0.1)
     with pytest.raises(bitstream.BitstreamError):
         offset.slope(time, output, chop, 0.9, (10e-6, 18e-6))
+
+
+def test_chop_edges_every_half_period_pass():
+    time, _, chop = _run(0.0, 0.1)
+    assert offset.check_chop(time, chop, 0.9) == 15
+
+
+def test_chop_glitch_or_missing_edge_fails():
+    time, _, chop = _run(0.0, 0.1)
+    glitch = chop.copy()
+    glitch[(time > 12.02e-6) & (time < 12.04e-6)] = 1.8 - glitch[(time > 12.02e-6) & (time < 12.04e-6)]
+    with pytest.raises(bitstream.BitstreamError, match="off its half period"):
+        offset.check_chop(time, glitch, 0.9)
+    late = chop.copy()
+    late[(time > 10.3e-6) & (time < 10.6e-6)] = 0.0  # one rising edge 0.3 us late
+    with pytest.raises(bitstream.BitstreamError, match="off its half period"):
+        offset.check_chop(time, late, 0.9)
+    with pytest.raises(bitstream.BitstreamError, match="off its half period"):
+        offset.check_chop(time, chop, 0.9, half_period=5e-6)
+    with pytest.raises(bitstream.BitstreamError, match="edges"):
+        offset.check_chop(time, np.zeros_like(time), 0.9)
