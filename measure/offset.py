@@ -15,9 +15,10 @@ slope = k (Vin + Vos):
 The CCIA's DC output in its chopped domain is the average of oap - oan over
 the same whole chop periods of run zero.
 
-Every chop edge after the first must follow the one before it by half a chop
-period: a chop output that toggles more often, or skips an edge, makes both
-ramps meaningless, so such a run fails instead of giving a value.
+From the start of chopping on, every chop edge after the first must follow
+the one before it by half a chop period: a chop output that toggles more
+often, or skips an edge, makes both ramps meaningless, so such a run fails
+instead of giving a value. Edges during the supply ramp are not judged.
 """
 
 import os
@@ -34,6 +35,7 @@ STEP_S = (24.5e-6, 36.5e-6)
 PERIODS = 1
 HALF_PERIOD_S = 2.5e-6  # five clocks of 500 ns, as the bench drives chop
 EDGE_TOLERANCE = 0.1    # of a half period; te and td move an edge by under 0.2 us
+CHOP_FROM_S = 5.0e-6    # supply ramp and CCIA reset over; the bench chops from 5.75 us
 
 
 def period_average(time, trace, edges, first, count):
@@ -56,10 +58,11 @@ def slope(time, output, chop, level, window, periods=PERIODS):
     return (late - early) / (late_at - early_at)
 
 
-def check_chop(time, chop, level, half_period=HALF_PERIOD_S, tolerance=EDGE_TOLERANCE):
-    """Fail unless the chop output's edges, rising and falling, come every half period."""
+def check_chop(time, chop, level, half_period=HALF_PERIOD_S, tolerance=EDGE_TOLERANCE, start=CHOP_FROM_S):
+    """Fail unless the chop output's edges after start, rising and falling, come every half period."""
     edges = np.sort(np.concatenate([bitstream.crossings(time, chop, level, falling=False),
                                     bitstream.crossings(time, chop, level, falling=True)]))
+    edges = edges[edges > start]
     if edges.size < 2:
         raise bitstream.BitstreamError(f"the chop output has {edges.size} edges")
     gaps = np.diff(edges)

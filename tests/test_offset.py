@@ -61,7 +61,16 @@ def test_short_run_or_window_fails():
 
 def test_chop_edges_every_half_period_pass():
     time, _, chop = _run(0.0, 0.1)
-    assert offset.check_chop(time, chop, 0.9) == 15
+    assert offset.check_chop(time, chop, 0.9) == 13
+
+
+def test_chop_edges_before_the_start_are_not_judged():
+    time, _, chop = _run(0.0, 0.1)
+    ramp = chop.copy()
+    ramp[(time > 0.70e-6) & (time < 0.75e-6)] = 1.8 - ramp[(time > 0.70e-6) & (time < 0.75e-6)]
+    assert offset.check_chop(time, ramp, 0.9) == offset.check_chop(time, chop, 0.9)
+    with pytest.raises(bitstream.BitstreamError, match="off its half period"):
+        offset.check_chop(time, ramp, 0.9, start=0.0)
 
 
 def test_chop_glitch_or_missing_edge_fails():
