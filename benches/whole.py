@@ -13,7 +13,7 @@ import resource
 import subprocess
 from pathlib import Path
 
-from measure import bitstream
+from measure import bitstream, offset
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -26,7 +26,9 @@ ROOT = Path(__file__).resolve().parents[1]
 SUPPLY_RAMP_US = 1.0
 CONTROLLER = ROOT / "build/rtl/controller.vvp"
 SOURCES = {"vsupply": "vdd", "vrefp": 1.35, "vrefn": 0.45, "vvcm": 0.90}
-TRACES = ["v(clk)", "v(bitstream)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+TRACES = ["v(clk)", "v(bitstream)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+          "v(xmodulator.chop_p)"]
+RELEASE_US = 2.0  # the controller leaves reset 2 us after the supply ramp
 
 
 class Run:
@@ -56,6 +58,10 @@ class Run:
         """Bits at the falling clock edges between two times."""
         levels, edges = bitstream.sample(self.time, self.traces["v(clk)"], self.traces["v(bitstream)"], self.vdd / 2)
         return levels[(edges > start) & (edges < stop)]
+
+    def check_chop(self, start):
+        """Fail unless the phase generator's chop output toggles every half chop period after start."""
+        return offset.check_chop(self.time, self.traces["v(xmodulator.chop_p)"], self.vdd / 2, start=start)
 
     def rise(self, trace):
         found = bitstream.crossings(self.time, self.traces[trace], self.vdd / 2, falling=False)
@@ -104,4 +110,6 @@ def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=SUPPL
     if done.returncode or trouble:
         raise SystemExit(f"ngspice failed in {folder}: {trouble[0] if trouble else done.returncode}")
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    return Run(folder, vdd, cpu, tstop_us / 0.5)
+    result = Run(folder, vdd, cpu, tstop_us / 0.5)
+    result.check_chop((supply_ramp_us + RELEASE_US) * 1e-6)
+    return result

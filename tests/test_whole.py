@@ -10,15 +10,20 @@ from measure import bitstream
 CURRENTS = {"vsupply": -0.5e-3, "vrefp": -36e-6, "vrefn": 36e-6, "vvcm": 0.0}
 
 
-def _folder(tmp_path, currents=CURRENTS, code_switch=1e-6):
-    """A run folder with a 4 MHz-sampled 2 MHz clock, a bitstream of +1, and code lines 13 then 12 (sign set)."""
-    time = np.arange(0, 3e-6, 5e-9)
+def _folder(tmp_path, currents=CURRENTS, code_switch=1e-6, glitch_at=None):
+    """A run folder with a 2 MHz clock sampled every 5 ns, a bitstream of +1, code lines 13 then 12 (sign set),
+    and a chop output toggling every 2.5 us, with a 20 ns glitch where asked."""
+    time = np.arange(0, 12e-6, 5e-9)
     clock = np.where(time % 500e-9 < 250e-9, 1.8, 0.0)
     bit = np.full(time.size, 1.8)
     done = np.where(time >= code_switch, 1.8, 0.0)
     magnitude = np.where(time < code_switch, 13, 12)
     codes = [np.where((magnitude >> k) & 1, 1.8, 0.0) for k in range(4)]
-    columns = [clock, bit, done, np.full(time.size, 1.8), codes[3], codes[2], codes[1], codes[0]]
+    chop = np.where(((time - 0.4e-6) // 2.5e-6) % 2 == 0, 1.8, 0.0)
+    if glitch_at is not None:
+        pulse = (time >= glitch_at) & (time < glitch_at + 20e-9)
+        chop[pulse] = 1.8 - chop[pulse]
+    columns = [clock, bit, done, np.full(time.size, 1.8), codes[3], codes[2], codes[1], codes[0], chop]
     table = np.column_stack([part for column in columns for part in (time, column)])
     np.savetxt(tmp_path / "traces.txt", table)
     (tmp_path / "ngspice.log").write_text("".join(f"i_{name} = {value:e} from= 1e-06 to= 3e-06\n" for name, value in currents.items()))
@@ -60,3 +65,15 @@ def test_missing_traces_fail(tmp_path):
     (folder / "traces.txt").unlink()
     with pytest.raises(bitstream.BitstreamError):
         whole.Run(folder, 1.8, 0.0, 6)
+
+
+def test_chop_every_half_period_passes(tmp_path):
+    run = whole.Run(_folder(tmp_path), 1.8, 0.0, 6)
+    assert run.check_chop(0.0) == 5
+
+
+def test_chop_glitch_fails(tmp_path):
+    run = whole.Run(_folder(tmp_path, glitch_at=6.0e-6), 1.8, 0.0, 6)
+    with pytest.raises(bitstream.BitstreamError, match="off its half period"):
+        run.check_chop(0.0)
+    assert run.check_chop(7.0e-6) == 2
