@@ -262,7 +262,10 @@ table gives the second run, on commit 0b4f5d7, with every block on its
 schematic and the CCIA extracted from its layout. Every figure is met. The
 CCIA's pseudo-resistor wells and reset-tee deep n-wells moved to the follower
 outputs after this run (commit ef5becb), and its loop and offset DAC benches
-were run again at the three locked corners only.
+were run again at the three locked corners only. The phase
+generator's bench was run again at the three crossings after its latch
+storage nodes gained 20 fF each (design failures, section 3.10), and the
+table holds those figures.
 
 .. list-table::
    :header-rows: 1
@@ -398,41 +401,41 @@ were run again at the three locked corners only.
    * - phase_generator
      - phase_gap_rz
      - at least 85, at most 150 ns
-     - 122.5
-     - 126.6
-     - 124.2
+     - 123.3
+     - 127.6
+     - 124.8
      - 
      - 
    * - phase_generator
      - phase_gap_dac
      - at least 100 ns
-     - 121.8
-     - 118.1
-     - 116.3
+     - 120.9
+     - 117.1
+     - 115.7
      - 
      - 
    * - phase_generator
      - phase_te
      - at least 20, at most 40 ns
-     - 22.53
-     - 24.24
-     - 37.29
+     - 22.43
+     - 24.33
+     - 37.3
      - 
      - 
    * - phase_generator
      - phase_dac_width
      - at least 247.5, at most 252.5 ns
-     - 249.7
-     - 249.9
+     - 249.8
+     - 249.8
      - 249.8
      - 
      - 
    * - phase_generator
      - phase_nonoverlap
      - at least 5, at most 10 ns
-     - 5.956
-     - 5.368
-     - 9.685
+     - 5.952
+     - 5.438
+     - 9.683
      - 
      - 
    * - offset_dac
