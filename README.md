@@ -93,14 +93,9 @@ Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of comm
 | noise_density | at most 30 nV/rtHz | 16.54 nV/rtHz | typical | met | transistors, CCIA extracted, other blocks schematic |
 <!-- results: end -->
 
-The offset and ccia_dc rows give no figure in that run because one of their
-30 mismatch runs (fast_hot, sample 7) failed its measurement: the phase
-generator's chop output flipped back for one td at a clock edge, so the
-calibration step read the wrong way. It reproduces with
-`signoff sim signoff/modulator.toml offset --corner fast_hot --samples 10`
-(sample 7 again), so it follows that sample's mismatch; the deck run by hand
-without signoff's start-up settings shows no such edge. The 29 other runs are
-recorded in the run's values.csv; the cause is still open.
+The offset bench and the whole-circuit benches fail any run whose chop output
+does not toggle every half chop period once chopping has started; the design
+failures (section 3.10) give the latch-state jumps that this catches.
 
 ## Tools
 
