@@ -191,13 +191,17 @@ its reason.
 ===========
 
 The whole-circuit benches dominate the sign-off. The final ``.ci/run`` on a
-clean clone of commit a8e0ce6, with an empty HOME on an 8-core machine, took
-58.5 minutes of wall time and 251.8 CPU-minutes in all (the CCIA's own
-sign-off 0.6 minutes of wall time). Both are above the 30-minute and
-200-CPU-minute budget, and the overrun stands in the pending list. The
-transistor search is one ngspice run of 574 clocks at the typical corner and
-took about 55 minutes on its own, so it sets the wall time. The function
-bench printed 6.46 s of ngspice per clock at slow_cold in that run.
+clean clone of commit fb6bfb5, with an empty HOME on an 8-core machine, took
+69.5 minutes of wall time and 287.7 CPU-minutes for the two sign-offs (the
+CCIA's own sign-off 0.6 minutes of wall time), and 70.3 minutes for the whole
+run. Both are above the 30-minute and 200-CPU-minute budget, and the overrun
+stands in the pending list. The transistor search is one ngspice run of 574
+clocks at the typical corner and took about 69 minutes on its own, so it sets
+the wall time; the function bench printed 7.2 to 8.2 s of ngspice per clock
+in that run. A first run on commit fc1cf51 stopped the search at its
+60-minute bench time-out, now 100 minutes. The latch storage capacitors of
+design failures, section 3.10, added about 10% to the offset bench's CPU
+time.
 
 The offset bench was shortened from 68 to 36.5 us and driven from bench
 sources, and the function bench from 110 to 80 us, each checked against its
@@ -205,8 +209,10 @@ error budget (design failures, sections 4.4 to 4.6). The drawn CCIA is
 simulated with parallel fingers and capacitor units merged, which brings a
 20-clock whole-circuit run from 191 s (Magic's netlist as extracted) to
 100 s, against 99 s on the schematic. Solver settings that were measured and
-rejected: xtrtol=7 (the +5 mV input read 4.461 mV), xtrtol=2 (supply current
-off by 1.4%) and bypass=1 (-0.058 mV on the +5 mV reading).
+rejected: xtrtol=7 (the +5 mV input read 4.461 mV; with the latch
+capacitors 4.914 mV against 4.9545 mV, with chop glitches, at 2.5 times the
+speed), xtrtol=2 (supply current off by 1.4%) and bypass=1 (-0.058 mV on the
++5 mV reading).
 
 3. Crossed corners
 ==================

@@ -42,16 +42,16 @@ ngspice has no periodic noise analysis. Design data, reviews and failures
 are in `doc/`.
 
 <!-- results: begin -->
-Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit a8e0ce6 with an empty HOME (verdict SIGNOFF FAIL), written by scripts/results_table.py.
+Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit fb6bfb5 with an empty HOME (verdict SIGNOFF OPEN), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
-| residual_transistors | -0.5 to 0.5 mV | -0.0211 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
-| function_typical | 4.75 to 5.25 mV | 4.928 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
+| residual_transistors | -0.5 to 0.5 mV | -0.0422 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
+| function_typical | 4.75 to 5.25 mV | 4.955 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
 | function | 4.75 to 5.25 mV | 4.914 mV | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
 | power | at most 2.5 mW | 0.98 mW | typical | met | transistors, CCIA extracted, other blocks schematic |
 | noise_density | at most 30 nV/rtHz | 16.54 nV/rtHz | typical | met | transistors, CCIA extracted, other blocks schematic |
-| offset | -100 to 100 uV |   |  | not met |  |
+| offset | -100 to 100 uV | -41.3 uV | fast_hot, 3sigma of 10 samples | met | transistors, CCIA extracted, other blocks schematic |
 | residual_model | -0.5 to 0.5 mV |   |  | open |  |
 | offset_span | at least 10.5 mV | 11.27 mV | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
 | qnoise_rz | at most 9.48 nV/rtHz |   |  | open |  |
@@ -72,21 +72,21 @@ Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of
 | logic_setup_slack | at least 0  |   |  | open |  |
 | logic_hold_slack | at least 0  |   |  | open |  |
 | logic_route | at most 0  |   |  | open |  |
-| phase_gap_rz | 85 to 150 ns | 125 ns | slow_cold | met | transistors, schematic |
-| phase_gap_dac | at least 100 ns | 117.2 ns | slow_cold | met | transistors, schematic |
-| phase_te | 20 to 40 ns | 39.44 ns | slow_cold | met | transistors, schematic |
-| phase_dac_width | 247.5 to 252.5 ns | 249.8 ns | slow_cold | met | transistors, schematic |
-| phase_nonoverlap | 5 to 10 ns | 5.904 ns | fast_hot | met | transistors, schematic |
+| phase_gap_rz | 85 to 150 ns | 126.5 ns | slow_cold | met | transistors, schematic |
+| phase_gap_dac | at least 100 ns | 115.7 ns | slow_cold | met | transistors, schematic |
+| phase_te | 20 to 40 ns | 39.43 ns | slow_cold | met | transistors, schematic |
+| phase_dac_width | 247.5 to 252.5 ns | 249.7 ns | typical | met | transistors, schematic |
+| phase_nonoverlap | 5 to 10 ns | 5.91 ns | fast_hot | met | transistors, schematic |
 | quantizer_delay | at most 15 ns | 3.192 ns | slow_cold | met | transistors, schematic |
 | chopper_ron | at most 500 Ohm | 371.9 Ohm | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
 | ccia_settle | at most 21.4 ns | 18.57 ns | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
-| ccia_dc | -20 to 20 mV |   |  | not met |  |
+| ccia_dc | -20 to 20 mV | 10.85 mV | slow_cold sample 5 | met | transistors, CCIA extracted, other blocks schematic |
 | ccia_chopped_gain | -13.1 to -9.7 V/V | -10.24 V/V | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
 | integrator1_eps | at most 0.1 % | 0.04905 % | fast_hot | met | transistors, schematic |
 | integrator1_swing | at least 0.35 V | 0.5306 V | slow_cold | met | transistors, schematic |
 | integrator2_swing | at least 0.25 V | 0.4734 V | fast_hot | met | transistors, schematic |
 
-Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of commit a8e0ce6 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of commit fb6bfb5 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
