@@ -29,6 +29,8 @@ SOURCES = {"vsupply": "vdd", "vrefp": 1.35, "vrefn": 0.45, "vvcm": 0.90}
 TRACES = ["v(clk)", "v(bitstream)", "v(done)", "v(code4)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
           "v(xmodulator.chop_p)"]
 RELEASE_US = 2.0  # the controller leaves reset 2 us after the supply ramp
+CLOCK_S = 500e-9  # the bench's 2 MHz clock
+CHOP_HALF_PERIOD_S = bitstream.CHOP_CLOCKS / 2 * CLOCK_S  # the controller's chop divider
 
 
 class Run:
@@ -61,7 +63,8 @@ class Run:
 
     def check_chop(self, start):
         """Fail unless the phase generator's chop output toggles every half chop period after start."""
-        return offset.check_chop(self.time, self.traces["v(xmodulator.chop_p)"], self.vdd / 2, start=start)
+        return offset.check_chop(self.time, self.traces["v(xmodulator.chop_p)"], self.vdd / 2,
+                                 half_period=CHOP_HALF_PERIOD_S, start=start)
 
     def rise(self, trace):
         found = bitstream.crossings(self.time, self.traces[trace], self.vdd / 2, falling=False)

@@ -270,8 +270,8 @@ CCIA's pseudo-resistor wells and reset-tee deep n-wells moved to the follower
 outputs after this run (commit ef5becb), and its loop and offset DAC benches
 were run again at the three locked corners only. The phase
 generator's bench was run again at the three crossings after its latch
-storage nodes gained 20 fF each (design failures, section 3.10), and the
-table holds those figures.
+storage nodes gained 20 fF each (design failures, section 3.10), on its
+schematic at commit 3f9ac9a, and the table holds those figures.
 
 .. list-table::
    :header-rows: 1

@@ -216,7 +216,9 @@ schematic simulations at the corner named, run with ``make sim``.
    whose offset figure had passed with a 20 ns chop glitch in its window.
    Each latch node was a few fF, so a full swing carried less charge than
    ngspice's charge tolerance (10 fC) and truncation-error control never
-   rejected the step. Measured on fast_hot samples 1, 3, 4, 5 and 7:
+   rejected the step. Measured by hand on signoff's offset decks of fast_hot
+   samples 1, 3, 4, 5 and 7 (CCIA extracted, other blocks schematic), with
+   the solver options or netlist changed as listed, before commit 3f9ac9a:
 
    - full-strength keepers (L 0.15) in all five latches: glitches in samples
      4, 5 and 7 at other edges (sample 4 with gear too);
@@ -235,6 +237,12 @@ schematic simulations at the corner named, run with ``make sim``.
    state before their gate closes again. measure.offset now fails any run
    whose chop edges are not half a chop period apart, so a glitch can no
    longer pass as a figure.
+
+   After the fix, ``signoff sim`` of the offset bench on commit 3f9ac9a at
+   the three locked corners (30 runs) gave every run clean chop edges; eight
+   slow_cold runs first failed on edges during the supply ramp, so the check
+   now starts with chopping (commit 395d2fd) and their measurement was
+   repeated by hand. The CI run on commit fb6bfb5 gave all 30 a figure.
 
 4. Whole circuit
 ================
