@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long test clean
 
 all: netlists rtl venv layout pex
 
@@ -99,6 +99,13 @@ records: all
 # Whole circuit at slow_cold from a supply ramp through the +9 mV search, outside CI
 ramp_search: all
 	signoff sim corners/ramp_search.toml ramp_search --corner slow_cold --out build/ramp_search
+
+# Long model records, outside CI: the CCIA's chopped-domain DC over 2^20
+# clocks at fast_hot, a 201-point INL sweep and a 2^18-clock spectrum
+model_long: all
+	signoff sim corners/model_long.toml model_long_dc --corner fast_hot --out build/model_long/dc
+	signoff sim corners/model_long.toml model_long_inl --corner typical --out build/model_long/inl
+	signoff sim corners/model_long.toml model_long_spectrum --corner typical --out build/model_long/spectrum
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all

@@ -58,7 +58,8 @@ meas tran pulse  find out at=1.249u
 
 * error after the return edge at 1.25 us, against the level 200 ns later; the
 * slow time constant is read where the error falls from 1% to 0.1% of the
-* pulse, after the fast one has died and before the final level's noise
+* pulse, after the fast one has died and before the final level's noise. The
+* error's area, in ns of the pulse, gives the model its fast time constant.
 meas tran final  find out at=1.45u
 let error = out - final
 let one_pct = 0.01 * (pulse - final)
@@ -66,10 +67,12 @@ let tenth_pct = 0.001 * (pulse - final)
 meas tran at_one_pct   when error=$&one_pct   cross=1 td=1.25u
 meas tran at_tenth_pct when error=$&tenth_pct cross=1 td=1.25u
 meas tran late find error at=1.335u
+meas tran area integ error from=1.25u to=1.45u
 let tau_ns = 1e9 * (at_tenth_pct - at_one_pct) / ln(10)
 let residual_pct = 100 * late / (pulse - final)
+let area_ns = 1e9 * area / (pulse - final)
 let i_ccia_ua = -1e6 * supply
 let pulse_mv = 1e3 * (pulse - base)
-print tau_ns residual_pct pulse_mv i_ccia_ua
+print tau_ns residual_pct area_ns pulse_mv i_ccia_ua
 .endc
 .end

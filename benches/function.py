@@ -1,23 +1,48 @@
 # ----------------------------------------------------------------------------
-# function.py   +5 mV conversion of the whole circuit
+# function.py   +5 mV conversion of the whole circuit, and the model's
 # ----------------------------------------------------------------------------
 import sys
 
-from benches import whole
+from benches import characterise, model_run, whole
 from measure import bitstream
 
 VIN_MV = 5.0
 TSTOP_US = 80
 SETTLED_US = 27
+MODEL_SETTLE = 200
+MODEL_CLOCKS = 2000
+FULL_SCALE_MV = 10.0
+GROUPS = ["phase", "settling", "front_end", "passives"]
+
+
+def model_reading():
+    """The model's +5 mV reading with this corner's parameters."""
+    folder = model_run.folder()
+    measured = characterise.characterise(GROUPS, folder)
+    for name, value in measured.items():
+        print(f"* {name} {value:.6g}")
+    model = model_run.Model(folder / "model", measured)
+    bits, _ = model.run("function", offset_mv=VIN_MV, settle=MODEL_SETTLE, clocks=MODEL_CLOCKS)
+    return bitstream.millivolts(bitstream.triangular_mean(bits))
 
 
 def main():
     ramp = whole.SUPPLY_RAMP_US
     run = whole.run(VIN_MV, 0.0, 0, TSTOP_US + ramp, SETTLED_US + ramp)
-    mean = bitstream.triangular_mean(run.bits((SETTLED_US + ramp) * 1e-6, (TSTOP_US + ramp) * 1e-6))
-    print(f"mean_mv = {bitstream.millivolts(mean):.4f}")
+    mean = bitstream.millivolts(bitstream.triangular_mean(run.bits((SETTLED_US + ramp) * 1e-6, (TSTOP_US + ramp) * 1e-6)))
+    print(f"mean_mv = {mean:.4f}")
     print(f"power_mw = {run.power_mw():.4f}")
-    print(f"cpu_s_per_clock = {run.cpu_seconds / run.clocks:.3f}")
+    print(f"cpu_s_per_clock = {run.cpu_seconds / run.clocks:.3f}", flush=True)
+
+    # A model failure leaves the transistor figures standing and shows as a
+    # missing agreement figure, with its cause.
+    try:
+        model_mv = model_reading()
+    except (characterise.CharacteriseError, model_run.ModelError, bitstream.BitstreamError, OSError) as error:
+        print(f"* no model reading: {error}")
+        return 0
+    print(f"model_mv = {model_mv:.4f}")
+    print(f"agreement_pct_fs = {100 * (model_mv - mean) / FULL_SCALE_MV:.4f}")
     return 0
 
 

@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# characterise.py   model parameters from transistor benches at one corner
+# ----------------------------------------------------------------------------
+"""Runs the block benches that give the model its parameters.
+
+Each deck is run as signoff runs it, with the corner's header and the cells
+of the calling bench (the drawn CCIA extracted), in a folder of its own under
+$SIGNOFF_DIR. Nothing is cached, so every model bench characterises its own
+corner.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CHOP_HALF_PERIOD_NS = 2500.0
+REFERENCE_MV = 900.0  # refp - refn, the DAC plate step
+
+# Figures that a deck prints as "name = number"
+FIGURE = re.compile(r"(?m)^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+TROUBLE = re.compile(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix).*$")
+
+# The phase bench's circuit up to its first chop edge, and the DAC pulse of
+# the period after it: half the transient of the full bench.
+PHASE_CONTROL = """.control
+tran 0.5n 3.0u
+let half = vecmax(v(vdd)) / 2
+meas tran rz_rise  trig v(dac_phase) val=$&half fall=1 td=2.3u targ v(chopb)     val=$&half fall=1 td=2.3u
+meas tran dac_rise trig v(chop)      val=$&half rise=1 td=2.3u targ v(dac_phase) val=$&half rise=1 td=2.3u
+meas tran delay_run trig v(clk_in)    val=$&half rise=1 td=2.55u targ v(dac_phase) val=$&half rise=1 td=2.55u
+meas tran width_run trig v(dac_phase) val=$&half rise=1 td=2.55u targ v(dac_phase) val=$&half fall=1 td=2.55u
+let gap_rz_ns = rz_rise * 1e9
+echo gap_rz_ns = $&gap_rz_ns
+let gap_dac_ns = dac_rise * 1e9
+echo gap_dac_ns = $&gap_dac_ns
+let te_ns = delay_run * 1e9
+echo te_ns = $&te_ns
+let dac_width_ns = width_run * 1e9
+echo dac_width_ns = $&dac_width_ns
+.endc
+"""
+
+
+# The CCIA's DC feedback, the pseudo-resistor across Cfb, from the low corner
+# of the same static-chopper circuit that the noise bench holds
+PSEUDO_CONTROL = """.control
+op
+ac dec 10 1u 1meg
+let gain = mag(v(outp) - v(outn))
+meas ac mid find gain at=100k
+let corner = mid / sqrt(2)
+meas ac low_corner when gain=$&corner cross=1
+let pseudo_tau_us = 1e6 / (2 * pi * low_corner)
+echo pseudo_tau_us = $&pseudo_tau_us
+.endc
+"""
+
+
+def _circuit(deck_lines):
+    """A deck body up to its .control block."""
+    return deck_lines[:next(k for k, line in enumerate(deck_lines) if line.strip().lower() == ".control")]
+
+
+class CharacteriseError(Exception):
+    """A bench gave no parameter."""
+
+
+def _body(deck):
+    """A deck's lines without its title (a .sp deck's first line) or .end, includes made absolute."""
+    lines = []
+    text = deck.read_text().splitlines()
+    for line in text[1:] if deck.suffix == ".sp" else text:
+        if line.strip().lower() == ".end":
+            continue
+        found = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if found:
+            target = next((base / found[1] for base in (ROOT, deck.parent) if (base / found[1]).is_file()), None)
+            if target is None:
+                raise CharacteriseError(f"{deck}: no file {found[1]}")
+            line = f".include {target.resolve()}"
+        lines.append(line)
+    return lines
+
+
+def figures(text):
+    """{name: value} of every "name = number" line; a name printed twice keeps its list."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def run_deck(name, lines, folder):
+    """Runs one deck body in folder/name and returns its figures."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    deck = [f"* {name}, model characterisation",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            *lines, ".end"]
+    (work / "run.sp").write_text("\n".join(deck) + "\n")
+    with open(work / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "ngspice.log").read_text(errors="replace")
+    trouble = TROUBLE.search(text)
+    if done.returncode or trouble:
+        raise CharacteriseError(f"ngspice failed in {work}: {trouble[0] if trouble else done.returncode}")
+    return figures(text)
+
+
+def _one(found, bench, name, pick=min):
+    if name not in found:
+        raise CharacteriseError(f"the {bench} bench printed no {name}")
+    return pick(found[name])
+
+
+# ----------------------------------------------------------------------------
+# Parameters, one group a bench
+# ----------------------------------------------------------------------------
+def phase(folder):
+    found = run_deck("phase", _circuit(_body(ROOT / "benches/phase.sp")) + PHASE_CONTROL.splitlines(), folder)
+    return {"te_ns": _one(found, "phase", "te_ns"),
+            "dac_width_ns": _one(found, "phase", "dac_width_ns"),
+            "gap_rz_ns": _one(found, "phase", "gap_rz_ns"),
+            "gap_dac_ns": _one(found, "phase", "gap_dac_ns")}
+
+
+def settling(folder):
+    """Two time constants and the DAC's gain from the CCIA's return after a DAC pulse."""
+    found = run_deck("ccia_settle", _body(ROOT / "benches/ccia_settle.sp"), folder)
+    tau_slow = _one(found, "ccia_settle", "tau_ns")
+    at_one_pct_ns = _one(found, "ccia_settle", "at_one_pct") * 1e9 - 1250.0
+    area_ns = _one(found, "ccia_settle", "area_ns")
+    slow_share = 0.01 * math.exp(at_one_pct_ns / tau_slow)
+    tau_fast = (area_ns - slow_share * tau_slow) / (1.0 - slow_share) if slow_share < 1.0 else -1.0
+    if not 0.0 < slow_share < 1.0 or not 0.0 < tau_fast < tau_slow:
+        raise CharacteriseError(f"the CCIA's return is not two decaying parts: slow share {slow_share:.3f}, "
+                                f"area {area_ns:.2f} ns against {slow_share * tau_slow:.2f} ns of the slow part")
+    return {"ccia_tau_slow_ns": tau_slow,
+            "ccia_slow_share": slow_share,
+            "ccia_tau_fast_ns": tau_fast,
+            "ccia_dac_gain": abs(_one(found, "ccia_settle", "pulse_mv")) / REFERENCE_MV}
+
+
+def front_end(folder):
+    """Signal gain and input-referred white noise of the CCIA with integrator 1 behind it."""
+    ccia = run_deck("ccia_noise", _body(ROOT / "benches/ccia_noise.sp"), folder)
+    gain = _one(ccia, "ccia_noise", "gain_200khz")
+    integrator = run_deck("integrator1_noise", _body(ROOT / "benches/integrator1_noise.cir"), folder)
+    behind = _one(integrator, "integrator1_noise", "vn_int1_nv") / gain
+    pseudo = run_deck("ccia_pseudo", _circuit(_body(ROOT / "benches/ccia_noise.sp")) + PSEUDO_CONTROL.splitlines(), folder)
+    return {"ccia_gain": gain,
+            "noise_nv": math.hypot(_one(ccia, "ccia_noise", "vn_nv", max), behind),
+            "pseudo_tau_us": _one(pseudo, "ccia_pseudo", "pseudo_tau_us")}
+
+
+def chop_loss(folder):
+    found = run_deck("integrator1_eps", _body(ROOT / "benches/integrator1_eps.sp"), folder)
+    return {"int1_eps_pct": _one(found, "integrator1_eps", "eps_pct", max)}
+
+
+def offset_span(folder):
+    found = run_deck("offset_dac", _body(ROOT / "benches/offset_dac.sp"), folder)
+    return {"offset_span_mv": _one(found, "offset_dac", "span_mv")}
+
+
+def passives(folder):
+    found = run_deck("passives", _body(ROOT / "benches/model_passives.cir"), folder)
+    return {name: _one(found, "model_passives", name) for name in ("r1c1_ns", "r2c2_ns", "rz_over_r2")}
+
+
+GROUPS = {"phase": phase, "settling": settling, "front_end": front_end, "chop_loss": chop_loss,
+          "offset_span": offset_span, "passives": passives}
+
+
+def characterise(groups, folder):
+    """Parameters of the named groups, in order."""
+    found = {}
+    for group in groups:
+        found.update(GROUPS[group](folder))
+    return found
