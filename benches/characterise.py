@@ -164,7 +164,8 @@ def chop_loss(folder):
 
 def offset_span(folder):
     found = run_deck("offset_dac", _body(ROOT / "benches/offset_dac.sp"), folder)
-    return {"offset_span_mv": _one(found, "offset_dac", "span_mv")}
+    return {"offset_span_mv": _one(found, "offset_dac", "span_mv"),
+            "residual_offset_uv": _one(found, "offset_dac", "code0_uv")}
 
 
 def passives(folder):

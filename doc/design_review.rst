@@ -50,8 +50,9 @@ its reason.
        RZ start), then adds a ratiometric td, 85 to 150 ns, leaving at least
        100 ns before the next DAC phase.
      - ``phase_gap_rz``, ``phase_gap_dac``, ``phase_te``,
-       ``phase_dac_width``, ``phase_nonoverlap`` rows. Pending: the model's
-       ``qnoise_rz`` row with the measured gaps.
+       ``phase_dac_width``, ``phase_nonoverlap`` rows, and the model's
+       ``qnoise_rz`` row, whose bench takes the gaps from the phase bench at
+       its corner.
    * - 3
      - Integrator 1 chopped at the OTA's pins: its output slews by twice the
        state at each edge and loses 1.4 to 3.3% of it, which folds shaped
@@ -59,8 +60,9 @@ its reason.
      - high
      - ota_miller is chopped around its first stage only; the Miller loop and
        the integrator output never reverse.
-     - ``integrator1_eps`` row (state lost per edge, at most 0.1%).
-       Pending: eps carried into the model's SNDR and folded-noise runs.
+     - ``integrator1_eps`` row (state lost per edge, at most 0.1%). The
+       model bench measures eps at its corner and carries it into the
+       ``qnoise_rz`` and ``sndr`` runs.
    * - 4
      - Integrator swings scaled for a clean 10 mV input: with ripple and
        residual, integrator 2 needs +0.84 V where a folded cascode has
@@ -68,25 +70,27 @@ its reason.
      - high
      - Both integrators scaled for 0.75 VDFS of instantaneous input
        (R1 C1 = 0.32 us, R2 C2 = 2.4 us).
-     - ``integrator1_swing`` and ``integrator2_swing`` rows, whose slow_cold
-       figures are the model's clip levels. Pending: the ``sndr`` row.
+     - ``integrator1_swing`` and ``integrator2_swing`` rows, whose worst
+       figures (integrator 1 at slow_cold, integrator 2 at fast_hot) are the
+       model's clip levels, and the ``sndr`` row.
    * - 5
      - Search decisions on four chop periods err by up to 0.17 to 0.25 mV, so
        a +10 mV bridge can end at -0.50 to -0.56 mV.
      - medium
      - Each decision uses a triangular window of eight chop periods (two
        boxcars of 40 clocks) compared with half an LSB.
-     - ``residual_transistors`` row (search bench, +9 mV). Pending:
-       ``residual_model`` at -10, 0 and +10 mV, and the controller's
-       self-checking bench sweeping offsets near (k + 1/2) LSB.
+     - ``residual_transistors`` row (search bench, +9 mV),
+       ``residual_model`` at -10, 0 and +10 mV at every corner, and the
+       ``logic_bench`` row, whose sweep holds 45 offsets, 19 of them within
+       0.05 mV of a half-LSB boundary.
    * - 6
      - Input chopper at the bridge common mode: at 1.62 V and -40 C a
        standard transmission gate at 0.81 V has under 50 mV of overdrive and
        +5 mV reads 4.76 mV.
      - medium
      - LVT transmission gates, the NMOS body on the bridge side, W 20/40 um.
-     - ``chopper_ron`` row (worst over 0.7 to 1.0 V, 390 Ohm at slow_cold).
-       Pending: ``function`` and ``agreement`` at slow_cold.
+     - ``chopper_ron`` row (worst over 0.7 to 1.0 V, 390 Ohm at slow_cold),
+       and the ``function`` and ``agreement`` rows at slow_cold.
    * - 7
      - CI time: about 420 MOSFETs and 250 time points a period give 0.6 to
        1.3 s of ngspice a period, more than the first budget.
@@ -115,7 +119,9 @@ its reason.
        100 fF units. The unit became 50 fF (ratios kept), giving 6.7 to
        13.9 ns over the three corners.
      - ``ccia_settle`` row (slowest time constant, at most 21.4 ns so that
-       seven fit in 150 ns). Pending: the model's DAC path taking that tail.
+       seven fit in 150 ns). The model takes both time constants of the
+       return from that bench at its corner, so the tail left at the chop
+       edge enters ``qnoise_rz``.
    * - 10
      - Folded-noise figure: with the DC bins in the band and no window
        named, the model's own residual offset (10 uV reads about
@@ -126,8 +132,12 @@ its reason.
        every tone or harmonic bin (plus or minus 2) left out, and the density
        taken over the bandwidth left; the ideal loop's floor is printed
        beside it.
-     - Open: the model, its ``qnoise_rz`` row, the td fault and the unit test
-       on an ideal loop's bitstream are not built yet (pending list).
+     - ``qnoise_rz`` row at every corner (model bench, 0.90, 1.06 and
+       2.43 nV/rtHz at typical, slow_cold and fast_hot in ``signoff sim``
+       runs of commit 0dc1a67, with the ideal loop's floor of 0.07 to
+       0.14 nV/rtHz beside it); the td fault (918.6 nV/rtHz at typical with
+       a measured gap of 0.76 ns); the unit tests of measure/spectrum.py on
+       an ideal loop's bitstream, with and without a DC offset.
    * - 11
      - Benches after extraction: the extracted CCIA is flat with new device
        names, so a loop break that keeps the schematic's XMN3 and XMP5 on
@@ -150,7 +160,12 @@ its reason.
      - Run lengths shortened within their error budgets and the cost per
        clock lowered (section 2); ``make test`` prints the wall time and
        CPU-minutes of every configuration's sign-off.
-     - The timing lines that ``.ci/run`` prints, recorded in section 2.
+     - The timing lines that ``.ci/run`` prints, recorded in section 2. The
+       model bench characterises only what its three figures need (the
+       phase generator's gaps, the CCIA's return and front-end noise,
+       integrator 1's chop loss and the loop-filter passives), about 85 s of
+       CPU at a corner, then three model runs of 2^16 clocks at about 42 s
+       each.
    * - 13
      - Function bench and the model: a model failure inside the function
        bench would void mean_mv and power_mw, which are met.
@@ -158,8 +173,11 @@ its reason.
      - The function bench prints mean_mv and power_mw before any model part
        starts, and a model failure must show as a failure of
        ``agreement_pct_fs`` alone.
-     - Open: the model part of the function bench is not built yet; today
-       the bench prints only the transistor figures.
+     - ``function``, ``power`` and ``agreement`` rows. The bench prints
+       mean_mv, power_mw and the CPU time a clock, then characterises and
+       runs the model; a failed characterisation, compile or model run is
+       printed as a comment with its cause, and the bench ends without
+       ``agreement_pct_fs``, so that row alone fails.
    * - 14
      - Search request held or dropped: the user raises search, waits for
        done, then lowers it. If search were an enable, the offset code
@@ -169,9 +187,11 @@ its reason.
      - The controller samples search once, as the reset hold ends; the
        code and done then hold until rst_n, whatever search does, and a new
        search needs rst_n.
-     - Open: the controller's self-checking bench, which must drop search
-       after done and check that the code holds, is not built yet (pending
-       list).
+     - ``logic_bench`` row: after the +9 mV search the bench drops search
+       for 200 clocks and raises it again for 520 without rst_n, and the
+       code and done must not move; the next rst_n must start a new search.
+       A controller that re-runs the search when search drops, or uses
+       search as an enable, fails it.
    * - 15
      - Well junctions that the layout adds on high-impedance nodes: the
        n-wells of the pseudo-resistors on vgp and vgn face the substrate,
@@ -213,6 +233,17 @@ rejected: xtrtol=7 (the +5 mV input read 4.461 mV; with the latch
 capacitors 4.914 mV against 4.9545 mV, with chop glitches, at 2.5 times the
 speed), xtrtol=2 (supply current off by 1.4%) and bypass=1 (-0.058 mV on the
 +5 mV reading).
+
+A 12-clock whole-circuit run at typical (commit 0ac1e99's function deck,
+shortened, with ``rusage all``) spent 58.2 s in 3310 time points, 787 of
+them rejected, and 15,008 Newton iterations: 210 accepted points and 4.5
+iterations each a clock, with 75% of the time in device evaluation of the
+544 MOSFETs and 11% in factoring. A print step of 10, 25 and 50 ns gave 302,
+302 and 295 s of CPU for 42 clocks, since the step is set by the truncation
+error at the trtol of 1 that ngspice sets beside XSPICE devices, not by the
+print step. reltol=2e-3 took the 12 clocks from 58.2 to 47.6 s, and gear to
+87.8 s. None of these brings the transistor search near the 25 minutes that
+the budget leaves it, so the budget stays open in the pending list.
 
 3. Crossed corners
 ==================

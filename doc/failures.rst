@@ -294,3 +294,37 @@ schematic simulations at the corner named, run with ``make sim``.
    controller's rz lags the clock by its bridge delay. The bench's rz now
    lags the clock edges by 1.5 ns, and fast_hot samples 1 and 2 show one chop
    edge a half period.
+
+5. Model
+========
+
+5.1 Icarus at 3 ms a clock
+   The first model stepped every block on a fixed 10 ns grid. Icarus spends
+   about 0.4 us on each real operation, so 2^16 clocks would have taken
+   200 s against one CPU-minute. Every block now advances on the clock,
+   DAC and chop edges and on a 50 ns grid between them, with the CCIA's two
+   settling parts solved exactly over each step. A +5 mV input read
+   4.9273, 4.9276 and 4.9269 mV with 10, 50 and 100 ns grids, and
+   qnoise_rz at typical read 0.907, 0.846 and 0.702 nV/rtHz, so the 50 ns
+   grid stays within 7% of the 10 ns one at 0.5 ms a clock.
+
+5.2 Fast time constant of the CCIA's return below zero
+   The two settling parts were first fitted to the error 10 ns after the DAC
+   return. The return starts with the DAC's 1.5 ns edge and a delay of about
+   2 ns, so at 10 ns the error already sat below the slow part alone, and the
+   fit gave a negative fast part at typical. The CCIA settling bench now
+   also prints the area of the error (14.50 ns of the pulse at typical), and
+   the fast time constant is the one that makes the two parts give that area
+   (5.8 ns beside a slow 15.4 ns, which carries 91% of the step).
+
+5.3 Folded noise of 13.1 nV/rtHz from a guessed pseudo-resistor
+   With the pseudo-resistor and Cfb set to 1 ms, a guess, qnoise_rz read
+   13.10 nV/rtHz at typical against 9.48, and 15.7 with integrator 1's
+   chop loss set to zero, so neither the DAC return nor eps was the cause.
+   With the DC path removed it read 0.92 nV/rtHz. At 1 ms the DC path
+   follows the chopped DAC charge, whose low-frequency part is the
+   bitstream's content near fchop, and the output chopper puts it back into
+   the loop as a ripple at fchop. The quantizer then folds it into the band,
+   as far as these runs show. The time constant is now measured at each corner
+   from the low corner of the CCIA's gain with the choppers static (0.27 s
+   at typical), and qnoise_rz reads 0.90 nV/rtHz there.

@@ -1,0 +1,341 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   bridge modulator datasheet
+.. ----------------------------------------------------------------------------
+
+==========================================
+Bridge modulator, SKY130, 1.8 V: datasheet
+==========================================
+
+1. Description
+==============
+
+The bridge modulator is the readout ADC of a piezoresistive pressure-sensor
+chip. It digitises the differential output of a 2 kOhm Wheatstone bridge over
++-10 mV (full scale, FS, is 10 mV) in a 1 kHz band, with a chopped
+second-order continuous-time sigma-delta loop clocked at 2 MHz (OSR 1000) and
+a 1-bit return-to-zero capacitive DAC. The loop's summing node is a
+capacitively coupled instrumentation amplifier (CCIA). The CCIA and the first
+integrator are chopped at 200 kHz, and every chopper edge is placed inside
+the RZ phase, about 120 ns after the DAC plates have returned to vcm. The
+CCIA has by then settled the DAC's return to a few parts in 10^4, so shaped
+quantization noise is not folded into the band. A 5-bit capacitive offset
+DAC on the CCIA input cancels up to +-11.25 mV of bridge offset, and a
+successive-approximation search in the controller sets its code at start-up.
+
+The 2 MHz clock and the references come from outside the IP. The output is
+the bitstream; decimation is outside the IP.
+
+2. Block diagram
+================
+
+::
+
+   bridge -> input chopper -> Cin --+                        +-- feedback DAC (RZ, 1 bit) <- bit xor chop
+                                    +-> CCIA virtual ground <+
+          offset DAC (5 bit) -------+   folded cascode, CMFB +-- Cfb, pseudo-resistor DC path
+                                          | output chopper
+                                          v
+                          integrator 1  (R1, C1, two-stage Miller OTA, chopped)
+                                          v
+                          integrator 2  (R2, C2 + Rz zero, folded-cascode OTA)
+                                          v
+                          quantizer     (StrongARM + SR latch) --> bitstream
+                                          |
+          controller: chop and RZ phases, CCIA reset, offset search
+          phase generator: clock buffer, te delay, chop retimed at the RZ start, td delay, non-overlap
+          bias: beta multiplier with start-up, one mirrored current per block
+
+3. Pins
+=======
+
+The IP is the analog modulator and its controller. The table lists the pins
+of the pair as the chip sees them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 56
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - inp, inn
+     - analog in
+     - bridge outputs, +-10 mV differential about a 0.7 to 1.0 V common mode
+   * - refp, refn, vcm
+     - analog in
+     - DAC references, 1.35 V, 0.45 V and 0.90 V
+   * - clk
+     - digital in
+     - 2 MHz clock; the quantizer decides on the rising edge, the
+       controller runs on the falling edge
+   * - rst_n
+     - digital in
+     - asynchronous reset, active low; holds the CCIA and integrators in
+       reset and clears the offset code
+   * - search
+     - digital in
+     - sampled once as the reset hold ends; high runs the offset search
+   * - bitstream
+     - digital out
+     - 1-bit output, valid at the falling clock edge
+   * - done
+     - digital out
+     - high once the search has ended (or at once with search low), held
+       until rst_n
+   * - offset_code[4:0]
+     - digital out
+     - offset code found by the search; code[4] is the sign, code[3:0] the
+       magnitude in LSBs of 0.75 mV
+
+The modulator and the controller are joined inside the IP by chop, rz, reset
+and code[4:0], which have no pins of their own.
+
+4. Operating conditions
+=======================
+
+The IP is specified over the conditions below. The three sign-off corners
+are typical (tt, 1.80 V, 27 C), slow_cold (ss, 1.62 V, -40 C, high R and C)
+and fast_hot (ff, 1.98 V, 85 C, low R and C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 10
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     - 2
+     -
+     - MHz
+   * - Bridge resistance (each arm)
+     -
+     - 2
+     -
+     - kOhm
+   * - Differential input
+     - -10
+     -
+     - 10
+     - mV
+   * - Bridge offset cancelled by the search
+     - -11.25
+     -
+     - 11.25
+     - mV
+
+5. Timing
+=========
+
+One clock period is 500 ns. The DAC pulse is framed by the phase generator's
+delayed clock, so its width does not depend on the quantizer's delay. The
+chop output of the controller is retimed at the RZ start and delayed by td,
+so every chopper edge lands in the RZ phase. The table gives the measured
+phase generator figures over the three corners (``phase`` bench, schematic,
+``signoff sim`` on commit 0dc1a67, the same runs that the model benches make
+at each corner).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 14 10
+
+   * - Interval
+     - typical
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - Clock rise to DAC phase (te)
+     - 28.0
+     - 39.4
+     - 21.9
+     - ns
+   * - DAC pulse width
+     - 249.7
+     - 249.8
+     - 249.8
+     - ns
+   * - RZ start to first chopper edge
+     - 123.3
+     - 126.5
+     - 121.9
+     - ns
+   * - Last chopper edge to next DAC phase
+     - 120.3
+     - 115.7
+     - 122.3
+     - ns
+
+6. Electrical characteristics
+=============================
+
+Every row of the specification and of the project is listed below with its
+smallest, typical-corner and largest value over the three corners. Rows on
+transistors hold the CCIA as Magic's extraction of its layout; the other
+blocks are simulated on their schematics with estimated wire loads. Model
+rows come from the real-number model with parameters taken from transistor
+benches at the same corner. The noise density is an estimate from .noise with
+the choppers held static, since ngspice has no periodic noise analysis.
+
+.. rows: begin
+.. rows: end
+
+7. Noise efficiency factor
+==========================
+
+The noise efficiency factor compares the input-referred white noise with
+that of a single bipolar transistor drawing the same current,
+NEF = vn * sqrt(2 I / (pi UT 4kT)) for a density vn. With the CCIA's
+16.54 nV/rtHz (extracted, typical) and the CCIA's own 322 uA (ccia_settle
+bench, typical), NEF is 11.4. Counted against the whole IP's supply current
+at typical (0.98 mW at 1.8 V, 544 uA), NEF is 14.9.
+
+8. Model
+========
+
+The real-number model (model/) runs in Icarus with the controller's RTL
+unchanged, one module a block. Each block is advanced on the clock, DAC and
+chop edges and on a 50 ns grid between them. The CCIA is a chopped gain with
+a two-part settling, each part solved exactly over a step, a pseudo-resistor
+DC path in its chopped domain, a charge kick at each input chopper edge that
+gives the residual offset, and the front end's white noise as a seeded
+Gaussian source. Integrator 1 is an inverting RC integrator with the OTA's
+finite gain and bandwidth, clip level and the state lost at each chop edge;
+integrator 2 adds the Rz zero. The quantizer has an offset and a delay, and
+the DAC is framed by the phase generator's measured te, pulse width and gap.
+
+The table lists the parameters that the model bench measured at each corner
+(``signoff sim`` on commit 0dc1a67). The input chopper's loss is carried by
+the measured return of the CCIA, whose bench holds the bridge and the
+chopper, so no separate (1 kOhm + Ron) Cin is added on top of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 14 24
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+     - From
+   * - RZ start to chop edge, ns
+     - 123.3
+     - 126.5
+     - 121.9
+     - phase generator bench
+   * - te, ns
+     - 28.0
+     - 39.4
+     - 21.9
+     - phase generator bench
+   * - DAC pulse width, ns
+     - 249.7
+     - 249.8
+     - 249.8
+     - phase generator bench
+   * - CCIA slow time constant, ns
+     - 15.41
+     - 18.57
+     - 12.43
+     - CCIA settling bench
+   * - share of the slow part
+     - 0.907
+     - 0.919
+     - 0.899
+     - CCIA settling bench
+   * - CCIA fast time constant, ns
+     - 5.79
+     - 3.40
+     - 5.57
+     - CCIA settling bench (error area)
+   * - CCIA signal gain, V/V
+     - 10.51
+     - 10.40
+     - 10.52
+     - CCIA noise bench, 200 kHz
+   * - DAC gain, V/V of plate step
+     - 0.3942
+     - 0.3920
+     - 0.3946
+     - CCIA settling bench
+   * - Front-end white noise, nV/rtHz
+     - 18.36
+     - 17.98
+     - 18.08
+     - CCIA and integrator 1 .noise
+   * - Pseudo-resistor and Cfb, ms
+     - 269.6
+     - 319.3
+     - 30.4
+     - CCIA gain's low corner
+   * - Integrator 1 state lost per chop edge, %
+     - 0.0170
+     - 0.0029
+     - 0.0491
+     - integrator 1 eps bench
+   * - R1 C1, ns
+     - 319.9
+     - 384.2
+     - 257.8
+     - kit resistors and MIM capacitors
+   * - R2 C2, ns
+     - 2399
+     - 2872
+     - 1940
+     - kit resistors and MIM capacitors
+   * - Rz / R2
+     - 0.2728
+     - 0.2729
+     - 0.2728
+     - kit resistors
+
+The OTA gains and bandwidths, the integrators' clip levels, the quantizer's
+offset and delay and the CCIA's output clip come from model/nominal.params,
+which holds the typical figures of the integrator loop and swing benches and
+the quantizer bench (the clip levels at their worst corner). Those benches
+would take the model bench past its two CPU-minutes of characterisation. The
+residual offset is measured at the corner by the model search bench, which
+runs the offset DAC bench for its span anyway, and is the typical figure
+elsewhere.
+
+9. Curves
+=========
+
+The plots are drawn by scripts/datasheet_plots.py from the model bench and
+the INL bench of the sign-off run named in section 6, at the typical corner,
+and each names its run.
+
+.. image:: spectrum.png
+
+The bitstream spectrum of the 9 mV tone with the front end's thermal noise
+(Hann window, 2^16 clocks), with the 1 kHz band marked.
+
+.. image:: folded_noise.png
+
+The in-band noise of the bitstream without thermal noise, with the chopper
+edges in the RZ phase (the design) and moved to the middle of the DAC pulse.
+The contrast is the folding that the placement of the chopper edges avoids.
+
+.. image:: inl.png
+
+The deviation from the end-point line over the +-10 mV range, 21 points of
+2,000 clocks each, without thermal noise.
+
+.. image:: ccia_layout.png
+
+The drawn CCIA with its common-centroid capacitor array (198.5 by 283.7 um).

@@ -36,10 +36,13 @@ Every figure below comes from the sign-off run named above each table. The
 CCIA is simulated as Magic's extraction of its layout (capacitance only, with
 parallel fingers and capacitor units merged by scripts/merge_parallel.py) in
 every bench that holds it; the other blocks are simulated on their schematic
-netlists with estimated wire loads. The model is not built yet. The noise
-density is an estimate from .noise with the choppers held static, since
-ngspice has no periodic noise analysis. Design data, reviews and failures
-are in `doc/`.
+netlists with estimated wire loads. Model rows come from the real-number
+model in `model/`, with its parameters measured by transistor benches at the
+same corner. The noise density is an estimate from .noise with the choppers
+held static, since ngspice has no periodic noise analysis. The datasheet,
+`doc/datasheet.rst`, gives every row over the corners, the pins, the timing,
+the model's parameters and the main curves; design reviews and failures are
+also in `doc/`.
 
 <!-- results: begin -->
 Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit fb6bfb5 with an empty HOME (verdict SIGNOFF OPEN), written by scripts/results_table.py.
@@ -101,12 +104,13 @@ failures (section 3.10) give the latch-state jumps that this catches.
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, with ngspice 45 (with d_cosim and Icarus Verilog's libvvp), xschem,
-Icarus Verilog 13, Magic, netgen, KLayout and the SKY130 PDK under
+Icarus Verilog 13, Magic, netgen, KLayout, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, and the SKY130 PDK under
 `PDK_ROOT`. `signoff run` ends
 with one verdict line; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending` with its reason.
-Python measurements use numpy, scipy and pytest from PyPI, pinned in
-`requirements.txt`.
+Python measurements use numpy, scipy and pytest from PyPI, and the
+datasheet's plots matplotlib, pinned in `requirements.txt`.
 
 ## Use
 
@@ -126,7 +130,9 @@ designing. `make layout` draws the CCIA into `build/layout/`, and
 `make crossed` runs each block's shortest bench at the crossed corners, and
 `make ramp_search` the whole circuit at slow_cold from a supply ramp through
 the offset search; both stay out of CI and their results are recorded in
-`doc/design_review.rst`. `.ci/run` installs what is missing and runs `make test` on a clean
+`doc/design_review.rst`. `make model_long` runs the model's long records
+(the CCIA's chopped-domain DC over 2^20 clocks at fast_hot, a 201-point INL
+sweep and a 2^18-clock spectrum), recorded in the datasheet. `.ci/run` installs what is missing and runs `make test` on a clean
 build.
 
 ## Contents
@@ -139,10 +145,12 @@ The repository is laid out as the table shows.
 | `layout/` | the drawn CCIA in Magic Tcl: transistor core, capacitor array and top cell |
 | `spice/` | integrator1, integrator2 and the modulator, hand-written SPICE |
 | `rtl/` | the controller, synthesisable SystemVerilog |
+| `model/` | the real-number SystemVerilog model, one module a block, and its nominal parameters |
+| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
 | `benches/` | ngspice decks and the command benches that run them |
-| `measure/` | measurements that .meas cannot make (bitstream mean, loop gain, offset ramp) |
+| `measure/` | measurements that .meas cannot make (bitstream mean, loop gain, offset ramp, spectra and INL, flow reports) |
 | `signoff/` | the sign-off configurations (modulator, and the drawn CCIA alone), their locked limits and the pending list |
-| `corners/` | the crossed corners of the block benches, run outside CI |
+| `corners/` | configurations run outside CI: crossed corners, the slow_cold ramp and search, the model's long records |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
-| `doc/` | design review table and design failures |
-| `scripts/` | the generators of the results table above and of the layout records, and the crossed-corner runs |
+| `doc/` | datasheet, design review table, design failures and their plots |
+| `scripts/` | the generators of the results table above, the datasheet's table and plots and the layout records, and the crossed-corner runs |
