@@ -17,11 +17,7 @@ GROUPS = ["phase", "settling", "front_end", "passives"]
 
 def model_reading():
     """The model's +5 mV reading with this corner's parameters."""
-    folder = model_run.folder()
-    measured = characterise.characterise(GROUPS, folder)
-    for name, value in measured.items():
-        print(f"* {name} {value:.6g}")
-    model = model_run.Model(folder / "model", measured)
+    model = model_run.characterised(GROUPS)
     bits, _ = model.run("function", offset_mv=VIN_MV, settle=MODEL_SETTLE, clocks=MODEL_CLOCKS)
     return bitstream.millivolts(bitstream.triangular_mean(bits))
 

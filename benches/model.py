@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benches import characterise, model_run
+from benches import model_run
 from measure import spectrum
 
 CLOCKS = 2**16
@@ -18,11 +18,7 @@ GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives"]
 
 
 def main():
-    folder = model_run.folder()
-    measured = characterise.characterise(GROUPS, folder)
-    for name, value in measured.items():
-        print(f"* {name} {value:.6g}")
-    model = model_run.Model(folder / "model", measured)
+    model = model_run.characterised(GROUPS)
     vdfs = model.vdfs_mv()
     tone_hz = spectrum.coherent_tone_hz(spectrum.FS_HZ, CLOCKS, TONE_NEAR_HZ)
     tone = dict(tone_mv=TONE_MV, tone_hz=tone_hz, settle=SETTLE, clocks=CLOCKS)

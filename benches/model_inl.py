@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from benches import characterise, model_run
+from benches import model_run
 from measure import bitstream, spectrum
 
 POINTS = 21
@@ -15,11 +15,7 @@ GROUPS = ["settling", "front_end", "passives"]
 
 
 def main():
-    folder = model_run.folder()
-    measured = characterise.characterise(GROUPS, folder)
-    for name, value in measured.items():
-        print(f"* {name} {value:.6g}")
-    model = model_run.Model(folder / "model", measured)
+    model = model_run.characterised(GROUPS)
     inputs = np.linspace(-10.0, 10.0, POINTS)
     readings = []
     for point, vin in enumerate(inputs):

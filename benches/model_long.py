@@ -13,18 +13,10 @@ import sys
 
 import numpy as np
 
-from benches import characterise, model_run
+from benches import model_run
 from measure import bitstream, spectrum
 
 GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives"]
-
-
-def model():
-    folder = model_run.folder()
-    measured = characterise.characterise(GROUPS, folder)
-    for name, value in measured.items():
-        print(f"* {name} {value:.6g}")
-    return model_run.Model(folder / "model", measured)
 
 
 def dc_run(model):
@@ -69,7 +61,7 @@ RUNS = {"dc": dc_run, "inl": inl_run, "spectrum": spectrum_run}
 def main(which):
     if which not in RUNS:
         raise SystemExit(f"model_long runs one of {', '.join(RUNS)}")
-    built = model()
+    built = model_run.characterised(GROUPS)
     RUNS[which](built)
     print(f"model_cpu_s = {built.cpu_seconds:.1f}")
     return 0

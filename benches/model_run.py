@@ -98,3 +98,11 @@ def read_bits(path, clocks):
 
 def folder():
     return Path(os.environ["SIGNOFF_DIR"])
+
+
+def characterised(groups):
+    """The model compiled in the run folder, with the named groups measured at this corner."""
+    measured = characterise.characterise(groups, folder())
+    for name, value in measured.items():
+        print(f"* {name} {value:.6g}")
+    return Model(folder() / "model", measured)

@@ -4,7 +4,7 @@
 import os
 import sys
 
-from benches import characterise, model_run
+from benches import model_run
 from measure import bitstream
 
 SETTLE_CLOCKS = 10   # 5 us after done, as on transistors
@@ -14,11 +14,7 @@ GROUPS = ["settling", "front_end", "offset_span", "passives"]
 
 def main():
     offset_mv = float(os.environ["SIGNOFF_BRIDGE_OFFSET_MV"])
-    folder = model_run.folder()
-    measured = characterise.characterise(GROUPS, folder)
-    for name, value in measured.items():
-        print(f"* {name} {value:.6g}")
-    model = model_run.Model(folder / "model", measured)
+    model = model_run.characterised(GROUPS)
     bits, header = model.run("search", offset_mv=offset_mv, search=1, settle=SETTLE_CLOCKS, clocks=WINDOW_CLOCKS)
     if "code" not in header:
         raise SystemExit("the model's search never finished")

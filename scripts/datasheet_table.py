@@ -12,8 +12,6 @@ unit of its limit, the figure that signoff judged with where it was, and
 what it was simulated on.
 """
 
-import csv
-import json
 import sys
 from pathlib import Path
 
@@ -29,13 +27,7 @@ def number(value):
 
 
 def table(folder, run):
-    report = json.loads((folder / "report.json").read_text())
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
-    values = {}
-    with open(folder / "spec/values.csv") as stream:
-        for entry in csv.DictReader(stream):
-            values.setdefault(entry["row"], []).append(entry)
-    config = ROOT / "signoff" / f"{report['name']}.toml"
+    report, items, values, config = results_table.load(folder)
     lines = [f"The figures come from ``signoff run signoff/{report['name']}.toml`` in {run} "
              f"(verdict SIGNOFF {report['verdict']}), written by scripts/datasheet_table.py.", "",
              ".. list-table::", "   :header-rows: 1", "   :widths: 18 16 10 10 10 22 14", "",
@@ -53,8 +45,7 @@ def table(folder, run):
         else:
             low = middle = high = source = ""
         judged = item.get("text", "not run").split(";")[0]
-        status = "stretch, printed" if row.get("stretch") else "met" if item.get("status") == "pass" else \
-            "open" if item.get("pending") else "not met" if item else "not run"
+        status = results_table.status(row, item)
         lines += [f"   * - {row['name']}", f"     - {results_table.limit(row).strip()}",
                   f"     - {low}", f"     - {middle}", f"     - {high}",
                   f"     - {judged} ({status})" if found else f"     - {status}",

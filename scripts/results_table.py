@@ -66,14 +66,27 @@ def source(row, entry, config):
     return f"transistors, {entry.get('netlist') or 'netlist not named'}"
 
 
-def table(folder, run):
+def load(folder):
+    """(report, spec items by row, printed values by row, configuration) of a sign-off run."""
     report = json.loads((folder / "report.json").read_text())
     items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
     values = {}
     with open(folder / "spec/values.csv") as stream:
         for entry in csv.DictReader(stream):
             values.setdefault(entry["row"], []).append(entry)
-    config = ROOT / "signoff" / f"{report['name']}.toml"
+    return report, items, values, ROOT / "signoff" / f"{report['name']}.toml"
+
+
+def status(row, item):
+    if row.get("stretch"):
+        return "stretch, printed"
+    if item.get("status") == "pass":
+        return "met"
+    return "open" if item.get("pending") else "not met" if item else "not run"
+
+
+def table(folder, run):
+    report, items, values, config = load(folder)
     lines = [f"Figures of `signoff run signoff/{report['name']}.toml` in {run} (verdict SIGNOFF {report['verdict']}), written by scripts/results_table.py.",
              "", "| Row | Limit | Worst | Where | Status | Simulated on |", "|---|---|---|---|---|---|"]
     for row in rows(config):
@@ -85,8 +98,7 @@ def table(folder, run):
             figure, where = f"{float(number[1] if number else worst['value']):.4g}", worst["where"]
         else:
             figure, where, worst = "", "", {}
-        status = "stretch, printed" if row.get("stretch") else "met" if item.get("status") == "pass" else "open" if item.get("pending") else "not met" if item else "not run"
-        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status} | {source(row, worst, config) if found else ''} |")
+        lines.append(f"| {row['name']} | {limit(row)} | {figure} {row.get('unit', '') if figure else ''} | {where} | {status(row, item)} | {source(row, worst, config) if found else ''} |")
     return "\n".join(lines) + "\n"
 
 
