@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long flow test clean
 
 all: netlists rtl venv layout pex
 
@@ -99,6 +99,10 @@ records: all
 # Whole circuit at slow_cold from a supply ramp through the +9 mV search, outside CI
 ramp_search: all
 	signoff sim corners/ramp_search.toml ramp_search --corner slow_cold --out build/ramp_search
+
+# Controller through the kit's OpenROAD flow, as the logic_flow bench runs it
+flow: venv
+	$(PYTHON) -m benches.logic_flow build/flow
 
 # Long model records, outside CI: the CCIA's chopped-domain DC over 2^20
 # clocks at fast_hot, a 201-point INL sweep and a 2^18-clock spectrum

@@ -146,7 +146,7 @@ The repository is laid out as the table shows.
 | `spice/` | integrator1, integrator2 and the modulator, hand-written SPICE |
 | `rtl/` | the controller, synthesisable SystemVerilog |
 | `model/` | the real-number SystemVerilog model, one module a block, and its nominal parameters |
-| `flow/` | the controller's configuration and constraints for the stock OpenROAD flow |
+| `flow/` | the controller's flow settings, its SDC, and the Tcl that checks the routed block |
 | `benches/` | ngspice decks and the command benches that run them |
 | `measure/` | measurements that .meas cannot make (bitstream mean, loop gain, offset ramp, spectra and INL, flow reports) |
 | `signoff/` | the sign-off configurations (modulator, and the drawn CCIA alone), their locked limits and the pending list |
