@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 """python3 -m benches.model_long dc|inl|spectrum, through corners/model_long.toml.
 
-dc: 2^20 clocks at +10 mV with the 9 mV tone on top, the CCIA's
+dc: 2^20 clocks of the 9 mV tone on a +1 mV offset (10 mV peak), the CCIA's
 chopped-domain DC traced every 10 us against the pseudo-resistor's time
 constant from the transistor bench. inl: 201 DC points. spectrum: 2^18
 clocks of the 9 mV tone with thermal noise.

@@ -339,3 +339,48 @@ The deviation from the end-point line over the +-10 mV range, 21 points of
 .. image:: ccia_layout.png
 
 The drawn CCIA with its common-centroid capacitor array (198.5 by 283.7 um).
+
+10. Simulation cost
+===================
+
+The whole circuit on transistors, with the CCIA extracted, costs 6.9 s of
+ngspice a clock at typical (function bench, ``signoff sim`` on commit
+0dc1a67, with other runs sharing the machine), about 210 accepted time
+points and 4.5 Newton iterations each a clock, three quarters of it in
+device evaluation. The model runs 2^16 clocks in about 42 s of Icarus, and
+characterises a corner in about 85 s of ngspice for its folded-noise and
+SNDR figures. The sign-off's wall time and CPU-minutes are printed by
+``.ci/run`` and recorded in the design review (section 2).
+
+11. Long records
+================
+
+The model's long records run outside CI with ``make model_long``, each with
+its parameters measured at its corner in the same run. The table gives the
+records of a run on commit 0dc1a67.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 50
+
+   * - Record
+     - Corner
+     - Result
+   * - CCIA chopped-domain DC, 2^20 clocks (525 ms) of the 9 mV tone on a
+       +1 mV offset, pseudo-resistor and Cfb 30.4 ms from the CCIA's gain
+     - fast_hot
+     - at most 8.18 mV from zero, 8.52 mV peak to peak over the last half,
+       against 20 mV for the ``ccia_dc`` row; it stays bounded
+   * - INL, 201 points of 4,000 clocks over +-10 mV, thermal noise off
+     - typical
+     - 9.96 ppm of 10 mV
+   * - Spectrum, 2^18 clocks of the 9 mV tone
+     - typical
+     - SNDR 79.9 dB with thermal noise; 1.00 nV/rtHz of folded noise
+       without it
+
+12. Open items
+==============
+
+Everything not yet met stands in the pending list of the sign-off, which
+``.ci/run`` prints. At this release it holds only the CI time budget.

@@ -38,9 +38,11 @@ its reason.
        first planned, leaves the OTA open loop). Every transient bench takes
        its operating point in reset.
      - Offset bench, ``ccia_dc`` row (chopped-domain DC output of every
-       sample within 20 mV), and the slow_cold run from a supply ramp
-       through reset and the search (section 4). Pending: the long model
-       run at fast_hot.
+       sample within 20 mV), the slow_cold run from a supply ramp through
+       reset and the search (section 4), and the long model run at fast_hot
+       (``make model_long`` on commit 0dc1a67: with the pseudo-resistor and
+       Cfb at 30.4 ms from the CCIA's gain, the chopped-domain DC stays
+       within 8.18 mV over 2^20 clocks; datasheet, section 11).
    * - 2
      - Chop edges timed from the clock: with te = 40 ns and td = 60 ns the
        CCIA had 20 to 80 ns to settle the DAC return before the output
