@@ -17,8 +17,8 @@ a 1-bit return-to-zero capacitive DAC. The loop's summing node is a
 capacitively coupled instrumentation amplifier (CCIA). The CCIA and the first
 integrator are chopped at 200 kHz, and every chopper edge is placed inside
 the RZ phase, about 120 ns after the DAC plates have returned to vcm. The
-CCIA has by then settled the DAC's return to a few parts in 10^4, so shaped
-quantization noise is not folded into the band. A 5-bit capacitive offset
+CCIA has by then settled the DAC's return to 0.1% or less at every corner,
+so shaped quantization noise is not folded into the band. A 5-bit capacitive offset
 DAC on the CCIA input cancels up to +-11.25 mV of bridge offset, and a
 successive-approximation search in the controller sets its code at start-up.
 
@@ -201,9 +201,10 @@ the choppers held static, since ngspice has no periodic noise analysis.
 The noise efficiency factor compares the input-referred white noise with
 that of a single bipolar transistor drawing the same current,
 NEF = vn * sqrt(2 I / (pi UT 4kT)) for a density vn. With the CCIA's
-16.54 nV/rtHz (extracted, typical) and the CCIA's own 322 uA (ccia_settle
-bench, typical), NEF is 11.4. Counted against the whole IP's supply current
-at typical (0.98 mW at 1.8 V, 544 uA), NEF is 14.9.
+16.54 nV/rtHz (noise row, extracted, typical, CI run of commit fb6bfb5) and
+the CCIA's own 322 uA (ccia_settle bench, typical), NEF is 11.4 at 27 C.
+Counted against the whole IP's supply current at typical (0.98 mW at 1.8 V,
+544 uA), NEF is 14.9.
 
 8. Model
 ========
