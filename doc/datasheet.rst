@@ -18,12 +18,13 @@ capacitively coupled instrumentation amplifier (CCIA). The CCIA and the first
 integrator are chopped at 200 kHz, and every chopper edge is placed inside
 the RZ phase, about 120 ns after the DAC plates have returned to vcm. The
 CCIA has by then settled the DAC's return to 0.1% or less at every corner,
-so shaped quantization noise is not folded into the band. A 5-bit capacitive offset
-DAC on the CCIA input cancels up to +-11.25 mV of bridge offset, and a
-successive-approximation search in the controller sets its code at start-up.
+so shaped quantization noise is not folded into the band. A 5-bit
+capacitive offset DAC on the CCIA input cancels up to +-11.25 mV of bridge
+offset, and a successive-approximation search in the controller sets its
+code at start-up.
 
 The 2 MHz clock and the references come from outside the IP. The output is
-the bitstream; decimation is outside the IP.
+the bitstream, which is decimated outside the IP.
 
 2. Block diagram
 ================
@@ -69,15 +70,15 @@ of the pair as the chip sees them.
      - DAC references, 1.35 V, 0.45 V and 0.90 V
    * - clk
      - digital in
-     - 2 MHz clock; the quantizer decides on the rising edge, the
-       controller runs on the falling edge
+     - 2 MHz clock. The quantizer decides on the rising edge and the
+       controller runs on the falling edge.
    * - rst_n
      - digital in
-     - asynchronous reset, active low; holds the CCIA and integrators in
-       reset and clears the offset code
+     - asynchronous reset, active low. It holds the CCIA and integrators in
+       reset and clears the offset code.
    * - search
      - digital in
-     - sampled once as the reset hold ends; high runs the offset search
+     - sampled once as the reset hold ends, high to run the offset search
    * - bitstream
      - digital out
      - 1-bit output, valid at the falling clock edge
@@ -87,8 +88,9 @@ of the pair as the chip sees them.
        until rst_n
    * - offset_code[4:0]
      - digital out
-     - offset code found by the search; code[4] is the sign, code[3:0] the
-       magnitude in LSBs of 0.75 mV
+     - offset code found by the search. code[4] is the sign (1 cancels a
+       positive bridge offset) and code[3:0] the magnitude in LSBs of
+       0.75 mV.
 
 The modulator and the controller are joined inside the IP by chop, rz, reset
 and code[4:0], which have no pins of their own.
@@ -148,8 +150,8 @@ delayed clock, so its width does not depend on the quantizer's delay. The
 chop output of the controller is retimed at the RZ start and delayed by td,
 so every chopper edge lands in the RZ phase. The table gives the measured
 phase generator figures over the three corners (``phase`` bench, schematic,
-``signoff sim`` on commit 0dc1a67, the same runs that the model benches make
-at each corner).
+in the sign-off run named in section 6; the model bench's own phase run
+gives the same figures).
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +195,294 @@ benches at the same corner. The noise density is an estimate from .noise with
 the choppers held static, since ngspice has no periodic noise analysis.
 
 .. rows: begin
+
+The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit 97aacd2 with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 10 10 10 22 14
+
+   * - Row
+     - Limit
+     - Min
+     - Typical
+     - Max
+     - Judged
+     - Simulated on
+   * - residual_transistors
+     - -0.5 to 0.5 mV
+     - -0.0422
+     - -0.0422
+     - -0.0422
+     - -0.0422 mV (at least -0.5, at most 0.5) at typical (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - function_typical
+     - 4.75 to 5.25 mV
+     - 4.955
+     - 4.955
+     - 4.955
+     - 4.9545 mV (at least 4.75, at most 5.25) at typical (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - function
+     - 4.75 to 5.25 mV
+     - 4.914
+     - 4.955
+     - 4.955
+     - 4.914 mV (at least 4.75, at most 5.25) at slow_cold (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - power
+     - at most 2.5 mW
+     - 0.98
+     - 0.98
+     - 0.98
+     - 0.98 mW (at most 2.5) at typical (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - noise_density
+     - at most 30 nV/rtHz
+     - 16.06
+     - 16.54
+     - 16.54
+     - 16.5413 nV/rtHz (at most 30) at typical (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - offset
+     - -100 to 100 uV
+     - -41.3
+     - -29.46 to -10.57
+     - 0.2292
+     - -41.30177 uV (at least -100, at most 100) at fast_hot, 3sigma of 10 samples (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - residual_model
+     - -0.5 to 0.5 mV
+     - -0.2742
+     - -0.2531 to 0.1898
+     - 0.2109
+     - -0.2742 mV (at least -0.5, at most 0.5) at slow_cold bridge_offset_mv=-10 (met)
+     - model
+   * - offset_span
+     - at least 10.5 mV
+     - 11.27
+     - 11.27 to 11.27
+     - 11.27
+     - 11.265 mV (at least 10.5) at fast_hot (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - qnoise_rz
+     - at most 9.48 nV/rtHz
+     - 0.9038
+     - 0.9038
+     - 2.434
+     - 2.4345 nV/rtHz (at most 9.48) at fast_hot (met)
+     - model
+   * - qnoise_dac_phase
+     - printed only
+     - 672.4
+     - 672.4
+     - 824.4
+     - not run (stretch, printed)
+     - model
+   * - sndr
+     - at least 72 dB
+     - 81.1
+     - 81.86
+     - 81.86
+     - 81.098 dB (at least 72) at fast_hot (met)
+     - model
+   * - agreement
+     - -1 to 1 % FS
+     - -0.2842
+     - -0.2842
+     - 0.2255
+     - -0.2842 % FS (at least -1, at most 1) at typical (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - inl
+     - at most 50 ppm FS
+     - 11.48
+     - 14.34
+     - 14.34
+     - not run (stretch, printed)
+     - model
+   * - ccia_pm
+     - at least 50 deg
+     - 103.4
+     - 103.4
+     - 104.6
+     - 103.394 deg (at least 50) at typical (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - ccia_cm_pm
+     - at least 45 deg
+     - 67.47
+     - 70.48
+     - 78.21
+     - 67.475 deg (at least 45) at fast_hot (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - integrator1_pm
+     - at least 50 deg
+     - 74.84
+     - 78.34
+     - 84.03
+     - 74.842 deg (at least 50) at fast_hot (met)
+     - transistors, schematic
+   * - integrator1_cm_pm
+     - at least 45 deg
+     - 61.4
+     - 65.75
+     - 73.85
+     - 61.396 deg (at least 45) at fast_hot (met)
+     - transistors, schematic
+   * - integrator2_pm
+     - at least 50 deg
+     - 55.31
+     - 59.66
+     - 64.73
+     - 55.306 deg (at least 50) at fast_hot (met)
+     - transistors, schematic
+   * - integrator2_cm_pm
+     - at least 45 deg
+     - 70.85
+     - 75.53
+     - 80.56
+     - 70.848 deg (at least 45) at fast_hot (met)
+     - transistors, schematic
+   * - startup_current
+     - at least 2 uA
+     - 6.942
+     - 9.93
+     - 13.75
+     - 6.94241 uA (at least 2) at slow_cold (met)
+     - transistors, schematic
+   * - startup_time
+     - at most 20 us
+     - 0.7991
+     - 1.152
+     - 1.986
+     - 1.9865 us (at most 20) at slow_cold (met)
+     - transistors, schematic
+   * - logic_bench
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0 (at most 0) at typical (met)
+     - logic
+   * - logic_reset
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0 (at most 0) at typical (met)
+     - logic
+   * - logic_setup_slack
+     - at least 0
+     - 1.36
+     - 1.36
+     - 1.36
+     - 1.36 (at least 0) at typical (met)
+     - logic
+   * - logic_hold_slack
+     - at least 0
+     - 0.25
+     - 0.25
+     - 0.25
+     - 0.25 (at least 0) at typical (met)
+     - logic
+   * - logic_route
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0 (at most 0) at typical (met)
+     - logic
+   * - phase_gap_rz
+     - 85 to 150 ns
+     - 121.8
+     - 123.1 to 123.3
+     - 126.5
+     - 126.46 ns (at least 85, at most 150) at slow_cold (met)
+     - transistors, schematic
+   * - phase_gap_dac
+     - at least 100 ns
+     - 115.7
+     - 120.3 to 120.5
+     - 122.5
+     - 115.71 ns (at least 100) at slow_cold (met)
+     - transistors, schematic
+   * - phase_te
+     - 20 to 40 ns
+     - 21.95
+     - 27.98
+     - 39.43
+     - 39.4318 ns (at least 20, at most 40) at slow_cold (met)
+     - transistors, schematic
+   * - phase_dac_width
+     - 247.5 to 252.5 ns
+     - 249.7
+     - 249.7
+     - 249.8
+     - 249.725 ns (at least 247.5, at most 252.5) at typical (met)
+     - transistors, schematic
+   * - phase_nonoverlap
+     - 5 to 10 ns
+     - 5.91
+     - 6.53 to 6.546
+     - 8.174
+     - 5.91038 ns (at least 5, at most 10) at fast_hot (met)
+     - transistors, schematic
+   * - quantizer_delay
+     - at most 15 ns
+     - 1.137
+     - 1.387
+     - 3.192
+     - 3.19158 ns (at most 15) at slow_cold (met)
+     - transistors, schematic
+   * - chopper_ron
+     - at most 500 Ohm
+     - 64.68
+     - 106.1
+     - 371.9
+     - 371.91 Ohm (at most 500) at slow_cold (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - ccia_settle
+     - at most 21.4 ns
+     - 12.43
+     - 15.41
+     - 18.57
+     - 18.56826 ns (at most 21.4) at slow_cold (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - ccia_dc
+     - -20 to 20 mV
+     - -3.123
+     - -2.662 to 2.451
+     - 10.85
+     - 10.8542 mV (at least -20, at most 20) at slow_cold sample 5 (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - ccia_chopped_gain
+     - -13.1 to -9.7 V/V
+     - -10.4
+     - -10.36
+     - -10.24
+     - -10.2394 V/V (at least -13.1, at most -9.7) at slow_cold (met)
+     - transistors, CCIA extracted, other blocks schematic
+   * - integrator1_eps
+     - at most 0.1 %
+     - 0.002886
+     - 0.01701
+     - 0.04905
+     - 0.0490542 % (at most 0.1) at fast_hot (met)
+     - transistors, schematic
+   * - integrator1_swing
+     - at least 0.35 V
+     - 0.5306
+     - 0.6491
+     - 0.6491
+     - 0.530648 V (at least 0.35) at slow_cold (met)
+     - transistors, schematic
+   * - integrator2_swing
+     - at least 0.25 V
+     - 0.4734
+     - 0.5231
+     - 0.5269
+     - 0.473366 V (at least 0.25) at fast_hot (met)
+     - transistors, schematic
+
 .. rows: end
 
 7. Noise efficiency factor
@@ -221,7 +511,7 @@ integrator 2 adds the Rz zero. The quantizer has an offset and a delay, and
 the DAC is framed by the phase generator's measured te, pulse width and gap.
 
 The table lists the parameters that the model bench measured at each corner
-(``signoff sim`` on commit 0dc1a67). The input chopper's loss is carried by
+in the sign-off run named in section 6. The input chopper's loss is carried by
 the measured return of the CCIA, whose bench holds the bridge and the
 chopper, so no separate (1 kOhm + Ron) Cin is added on top of it.
 
@@ -344,14 +634,16 @@ The drawn CCIA with its common-centroid capacitor array (198.5 by 283.7 um).
 10. Simulation cost
 ===================
 
-The whole circuit on transistors, with the CCIA extracted, costs 6.9 s of
-ngspice a clock at typical (function bench, ``signoff sim`` on commit
-0dc1a67, with other runs sharing the machine), about 210 accepted time
-points and 4.5 Newton iterations each a clock, three quarters of it in
-device evaluation. The model runs 2^16 clocks in about 42 s of Icarus, and
-characterises a corner in about 85 s of ngspice for its folded-noise and
-SNDR figures. The sign-off's wall time and CPU-minutes are printed by
-``.ci/run`` and recorded in the design review (section 2).
+The whole circuit on transistors, with the CCIA extracted, costs 6.6, 7.4
+and 6.9 s of ngspice a clock at typical, slow_cold and fast_hot (function
+bench, in the sign-off run named in section 6, beside seven other runs on
+eight cores). A clock takes about 210 accepted time points and 4.5 Newton
+iterations each, three quarters of it in device evaluation. The model runs
+2^16 clocks in 35 to 42 s of Icarus, and characterises a corner in about
+85 s of ngspice for its folded-noise and SNDR figures. That sign-off took
+61.1 minutes of wall time and 269.1 CPU-minutes on eight cores, over the
+project's budget of 30 minutes and 200 CPU-minutes (design review,
+section 2).
 
 11. Long records
 ================

@@ -135,11 +135,12 @@ its reason.
        taken over the bandwidth left; the ideal loop's floor is printed
        beside it.
      - ``qnoise_rz`` row at every corner (model bench, 0.90, 1.06 and
-       2.43 nV/rtHz at typical, slow_cold and fast_hot in ``signoff sim``
-       runs of commit 0dc1a67, with the ideal loop's floor of 0.07 to
-       0.14 nV/rtHz beside it); the td fault (918.6 nV/rtHz at typical with
-       a measured gap of 0.76 ns); the unit tests of measure/spectrum.py on
-       an ideal loop's bitstream, with and without a DC offset.
+       2.43 nV/rtHz at typical, slow_cold and fast_hot in the CI run of
+       commit 97aacd2, with the ideal loop's floor of 0.07 to 0.14 nV/rtHz
+       beside it); the td fault, caught in that run at every corner (557
+       to 933 nV/rtHz, with a measured gap of 0.76 ns at typical); the unit
+       tests of measure/spectrum.py on an ideal loop's bitstream, with and
+       without a DC offset.
    * - 11
      - Benches after extraction: the extracted CCIA is flat with new device
        names, so a loop break that keeps the schematic's XMN3 and XMP5 on
@@ -212,11 +213,15 @@ its reason.
 2. CPU time
 ===========
 
-The whole-circuit benches dominate the sign-off. The final ``.ci/run`` on a
-clean clone of commit fb6bfb5, with an empty HOME on an 8-core machine, took
-69.5 minutes of wall time and 287.7 CPU-minutes for the two sign-offs (the
-CCIA's own sign-off 0.6 minutes of wall time), and 70.3 minutes for the whole
-run. Both are above the 30-minute and 200-CPU-minute budget, and the overrun
+The whole-circuit benches dominate the sign-off. The ``.ci/run`` on a clean
+clone of commit 97aacd2, with an empty HOME on an 8-core machine, took 61.1
+minutes of wall time and 269.1 CPU-minutes for the two sign-offs (the CCIA's
+own sign-off 0.6 minutes of wall time), and 62.3 minutes for the whole run,
+with the model, logic and flow benches and the two new faults (the fault
+stage 293 s). Before them, the run on commit fb6bfb5 took 69.5 minutes and
+287.7 CPU-minutes for the two sign-offs, and 70.3 minutes in all; the
+transistor search alone ran 58 minutes in the 97aacd2 run against about 69,
+since ngspice's time a clock moves with the load on the machine. Both are above the 30-minute and 200-CPU-minute budget, and the overrun
 stands in the pending list. The transistor search is one ngspice run of 574
 clocks at the typical corner and took about 69 minutes on its own, so it sets
 the wall time; the function bench printed 7.2 to 8.2 s of ngspice per clock

@@ -8,7 +8,8 @@
 
 Each row gets the smallest, typical-corner and largest value that the run
 printed over its corners (and over its samples or its at values), in the
-unit of its limit, the figure that signoff judged with where it was, and
+unit of its limit; a row that prints two values at a corner (both chop
+edges, or the two ends of a 3 sigma span) gets both at typical, the figure that signoff judged with where it was, and
 what it was simulated on.
 """
 
@@ -40,7 +41,8 @@ def table(folder, run):
             numbers = [float(entry["value"]) for entry in found]
             typical = [float(entry["value"]) for entry in found if entry["where"].startswith("typical")]
             low, high = number(min(numbers)), number(max(numbers))
-            middle = number(typical[0]) if len(typical) == 1 else ""
+            middle = "" if not typical else number(typical[0]) if len(set(typical)) == 1 else \
+                f"{number(min(typical))} to {number(max(typical))}"
             source = results_table.source(row, found[0], config)
         else:
             low = middle = high = source = ""

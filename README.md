@@ -45,7 +45,7 @@ the model's parameters and the main curves; design reviews and failures are
 also in `doc/`.
 
 <!-- results: begin -->
-Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit fb6bfb5 with an empty HOME (verdict SIGNOFF OPEN), written by scripts/results_table.py.
+Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of commit 97aacd2 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
@@ -55,13 +55,13 @@ Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of
 | power | at most 2.5 mW | 0.98 mW | typical | met | transistors, CCIA extracted, other blocks schematic |
 | noise_density | at most 30 nV/rtHz | 16.54 nV/rtHz | typical | met | transistors, CCIA extracted, other blocks schematic |
 | offset | -100 to 100 uV | -41.3 uV | fast_hot, 3sigma of 10 samples | met | transistors, CCIA extracted, other blocks schematic |
-| residual_model | -0.5 to 0.5 mV |   |  | open |  |
+| residual_model | -0.5 to 0.5 mV | -0.2742 mV | slow_cold bridge_offset_mv=-10 | met | model |
 | offset_span | at least 10.5 mV | 11.27 mV | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
-| qnoise_rz | at most 9.48 nV/rtHz |   |  | open |  |
-| qnoise_dac_phase | printed only |   |  | stretch, printed |  |
-| sndr | at least 72 dB |   |  | open |  |
-| agreement | -1 to 1 % FS |   |  | open |  |
-| inl | at most 50 ppm FS |   |  | stretch, printed |  |
+| qnoise_rz | at most 9.48 nV/rtHz | 2.434 nV/rtHz | fast_hot | met | model |
+| qnoise_dac_phase | printed only |   |  | stretch, printed | model |
+| sndr | at least 72 dB | 81.1 dB | fast_hot | met | model |
+| agreement | -1 to 1 % FS | -0.2842 % FS | typical | met | transistors, CCIA extracted, other blocks schematic |
+| inl | at most 50 ppm FS |   |  | stretch, printed | model |
 | ccia_pm | at least 50 deg | 103.4 deg | typical | met | transistors, CCIA extracted, other blocks schematic |
 | ccia_cm_pm | at least 45 deg | 67.47 deg | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
 | integrator1_pm | at least 50 deg | 74.84 deg | fast_hot | met | transistors, schematic |
@@ -70,11 +70,11 @@ Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of
 | integrator2_cm_pm | at least 45 deg | 70.85 deg | fast_hot | met | transistors, schematic |
 | startup_current | at least 2 uA | 6.942 uA | slow_cold | met | transistors, schematic |
 | startup_time | at most 20 us | 1.986 us | slow_cold | met | transistors, schematic |
-| logic_bench | at most 0  |   |  | open |  |
-| logic_reset | at most 0  |   |  | open |  |
-| logic_setup_slack | at least 0  |   |  | open |  |
-| logic_hold_slack | at least 0  |   |  | open |  |
-| logic_route | at most 0  |   |  | open |  |
+| logic_bench | at most 0  | 0  | typical | met | logic |
+| logic_reset | at most 0  | 0  | typical | met | logic |
+| logic_setup_slack | at least 0  | 1.36  | typical | met | logic |
+| logic_hold_slack | at least 0  | 0.25  | typical | met | logic |
+| logic_route | at most 0  | 0  | typical | met | logic |
 | phase_gap_rz | 85 to 150 ns | 126.5 ns | slow_cold | met | transistors, schematic |
 | phase_gap_dac | at least 100 ns | 115.7 ns | slow_cold | met | transistors, schematic |
 | phase_te | 20 to 40 ns | 39.43 ns | slow_cold | met | transistors, schematic |
@@ -89,7 +89,7 @@ Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of
 | integrator1_swing | at least 0.35 V | 0.5306 V | slow_cold | met | transistors, schematic |
 | integrator2_swing | at least 0.25 V | 0.4734 V | fast_hot | met | transistors, schematic |
 
-Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of commit fb6bfb5 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+Figures of `signoff run signoff/ccia.toml` in `.ci/run` on a clean clone of commit 97aacd2 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
