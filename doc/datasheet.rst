@@ -277,7 +277,7 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - 672.4
      - 672.4
      - 824.4
-     - not run (stretch, printed)
+     - stretch, printed
      - model
    * - sndr
      - at least 72 dB
@@ -292,13 +292,13 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - -0.2842
      - 0.2255
      - -0.2842 % FS (at least -1, at most 1) at typical (met)
-     - transistors, CCIA extracted, other blocks schematic
+     - model against transistors, CCIA extracted, other blocks schematic
    * - inl
      - at most 50 ppm FS
      - 11.48
      - 14.34
      - 14.34
-     - not run (stretch, printed)
+     - stretch, printed
      - model
    * - ccia_pm
      - at least 50 deg

@@ -50,7 +50,7 @@ def table(folder, run):
         status = results_table.status(row, item)
         lines += [f"   * - {row['name']}", f"     - {results_table.limit(row).strip()}",
                   f"     - {low}", f"     - {middle}", f"     - {high}",
-                  f"     - {judged} ({status})" if found else f"     - {status}",
+                  f"     - {judged} ({status})" if found and not row.get("stretch") else f"     - {status}",
                   f"     - {source}"]
     return "\n".join(lines) + "\n"
 

@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
 MODEL_BENCHES = ("model", "model_search", "model_inl")
 LOGIC_BENCHES = ("logic_bench", "logic_reset", "logic_flow")
+MODEL_AGAINST_TRANSISTORS = ("function.agreement_pct_fs",)
 
 
 def rows(config):
@@ -57,6 +58,8 @@ def holds_ccia(config, bench):
 
 def source(row, entry, config):
     bench = row["figure"].split(".")[0]
+    if row["figure"] in MODEL_AGAINST_TRANSISTORS:
+        return "model against transistors, CCIA extracted, other blocks schematic"
     if bench in MODEL_BENCHES:
         return "model"
     if bench in LOGIC_BENCHES:
@@ -92,7 +95,10 @@ def table(folder, run):
     for row in rows(config):
         item = items.get(row["name"], {})
         found = values.get(row["name"], [])
-        if found and item:
+        if found and not item:
+            numbers = [float(entry["value"]) for entry in found]
+            figure, where, worst = f"{min(numbers):.4g} to {max(numbers):.4g}", "all corners", found[0]
+        elif found and item:
             worst = next((entry for entry in found if entry["where"] in item.get("text", "")), found[0])
             number = re.search(r"^(\S+)", item.get("text", ""))
             figure, where = f"{float(number[1] if number else worst['value']):.4g}", worst["where"]

@@ -58,10 +58,10 @@ Figures of `signoff run signoff/modulator.toml` in `.ci/run` on a clean clone of
 | residual_model | -0.5 to 0.5 mV | -0.2742 mV | slow_cold bridge_offset_mv=-10 | met | model |
 | offset_span | at least 10.5 mV | 11.27 mV | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
 | qnoise_rz | at most 9.48 nV/rtHz | 2.434 nV/rtHz | fast_hot | met | model |
-| qnoise_dac_phase | printed only |   |  | stretch, printed | model |
+| qnoise_dac_phase | printed only | 672.4 to 824.4 nV/rtHz | all corners | stretch, printed | model |
 | sndr | at least 72 dB | 81.1 dB | fast_hot | met | model |
-| agreement | -1 to 1 % FS | -0.2842 % FS | typical | met | transistors, CCIA extracted, other blocks schematic |
-| inl | at most 50 ppm FS |   |  | stretch, printed | model |
+| agreement | -1 to 1 % FS | -0.2842 % FS | typical | met | model against transistors, CCIA extracted, other blocks schematic |
+| inl | at most 50 ppm FS | 11.48 to 14.34 ppm FS | all corners | stretch, printed | model |
 | ccia_pm | at least 50 deg | 103.4 deg | typical | met | transistors, CCIA extracted, other blocks schematic |
 | ccia_cm_pm | at least 45 deg | 67.47 deg | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
 | integrator1_pm | at least 50 deg | 74.84 deg | fast_hot | met | transistors, schematic |
