@@ -18,6 +18,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CHOP_HALF_PERIOD_NS = 2500.0
 REFERENCE_MV = 900.0  # refp - refn, the DAC plate step
+PERIOD_NS = 500.0
+MAX_BREAK_NS = 20.0            # non-overlap of the chopper phases, 5 to 10 ns by its row
+POLY_NOISE_RANGE = (0.8, 1.25)  # poly against ideal resistor noise; temperature moves it by 5%
 
 # Figures that a deck prints as "name = number"
 FIGURE = re.compile(r"(?m)^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -121,11 +124,19 @@ def _one(found, bench, name, pick=min):
 # Parameters, one group a bench
 # ----------------------------------------------------------------------------
 def phase(folder):
+    """DAC framing and the chop edge. The model places its chop edge at the first
+    chopper edge, gap_rz after the RZ start; the two gaps and the pulse must then
+    leave a break-before-make gap of the chopper phases inside the period."""
     found = run_deck("phase", _circuit(_body(ROOT / "benches/phase.sp")) + PHASE_CONTROL.splitlines(), folder)
-    return {"te_ns": _one(found, "phase", "te_ns"),
-            "dac_width_ns": _one(found, "phase", "dac_width_ns"),
-            "gap_rz_ns": _one(found, "phase", "gap_rz_ns"),
-            "gap_dac_ns": _one(found, "phase", "gap_dac_ns")}
+    measured = {"te_ns": _one(found, "phase", "te_ns"),
+                "dac_width_ns": _one(found, "phase", "dac_width_ns"),
+                "gap_rz_ns": _one(found, "phase", "gap_rz_ns"),
+                "gap_dac_ns": _one(found, "phase", "gap_dac_ns")}
+    between = PERIOD_NS - measured["dac_width_ns"] - measured["gap_rz_ns"] - measured["gap_dac_ns"]
+    if not 0.0 < between < MAX_BREAK_NS:
+        raise CharacteriseError(f"the phase bench's gaps leave {between:.1f} ns between the chopper edges, "
+                                f"not 0 to {MAX_BREAK_NS:g} ns")
+    return measured
 
 
 def settling(folder):
@@ -149,6 +160,10 @@ def front_end(folder):
     """Signal gain and input-referred white noise of the CCIA with integrator 1 behind it."""
     ccia = run_deck("ccia_noise", _body(ROOT / "benches/ccia_noise.sp"), folder)
     gain = _one(ccia, "ccia_noise", "gain_200khz")
+    poly = _one(ccia, "ccia_noise", "poly_noise_ratio")
+    if not POLY_NOISE_RANGE[0] < poly < POLY_NOISE_RANGE[1]:
+        raise CharacteriseError(f"poly resistors make {poly:.3f} of their thermal noise in .noise, so the "
+                                "front end's noise would read wrong")
     integrator = run_deck("integrator1_noise", _body(ROOT / "benches/integrator1_noise.cir"), folder)
     behind = _one(integrator, "integrator1_noise", "vn_int1_nv") / gain
     pseudo = run_deck("ccia_pseudo", _circuit(_body(ROOT / "benches/ccia_noise.sp")) + PSEUDO_CONTROL.splitlines(), folder)

@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * The figure is an estimate from .noise with chop held high and chopb low,
 * since ngspice has no periodic noise analysis. Do not set KLU here, because
-* it breaks .noise.
+* it breaks .noise. Runs beside benches/ccia_noise.sp, whose poly noise check
+* covers both.
 .include ../spice/integrator1.spice
 
 * supply, common mode and the bias cell
@@ -43,13 +44,6 @@ xdut     vdd 0 inp inn outp outn chop chopb vcm ibias_ota1 0 integrator1
 rloadp   outp vcm 400k noisy=0
 rloadn   outn vcm 400k noisy=0
 
-* poly noise check, 200 kOhm of poly against an ideal 200 kOhm
-vprobe   probe_source 0 dc 0.9 ac 0
-xrprobe  probe_source probe 0 sky130_fd_pr__res_high_po_0p35 l=200
-cprobe   probe 0 1f
-rideal   probe_source ideal 200k
-cideal   ideal 0 1f
-
 .control
 op
 
@@ -61,18 +55,7 @@ let gain = onoise_spectrum[1] / inoise_spectrum[1]
 set vn_nv = "$&vn_nv"
 set gain = "$&gain"
 
-* a poly resistor must make thermal noise, or every poly figure reads low
-noise v(probe) vprobe lin 3 190k 210k
-setplot previous
-let poly = onoise_spectrum[1]
-set poly = "$&poly"
-noise v(ideal) vprobe lin 3 190k 210k
-setplot previous
-let ratio = $poly / onoise_spectrum[1]
-set ratio = "$&ratio"
-
 echo "estimate from .noise with chop and chopb held static, CCIA source and R2 noiseless"
 echo "vn_int1_nv = $vn_nv"
 echo "gain_200khz = $gain"
-echo "poly_noise_ratio = $ratio"
 .endc

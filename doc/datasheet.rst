@@ -508,7 +508,10 @@ gives the residual offset, and the front end's white noise as a seeded
 Gaussian source. Integrator 1 is an inverting RC integrator with the OTA's
 finite gain and bandwidth, clip level and the state lost at each chop edge;
 integrator 2 adds the Rz zero. The quantizer has an offset and a delay, and
-the DAC is framed by the phase generator's measured te, pulse width and gap.
+the DAC is framed by the phase generator's measured te and pulse width. The
+chop edge sits at the measured RZ gap, and the characterisation fails when
+the two measured gaps and the pulse leave no break of 0 to 20 ns between
+the chopper phases in the period.
 
 The table lists the parameters that the model bench measured at each corner
 in the sign-off run named in section 6. The input chopper's loss is carried by

@@ -6,8 +6,9 @@
 Design failures
 =====================
 
-Each entry names what failed, why, and what was changed. Figures are from
-schematic simulations at the corner named, run with ``make sim``.
+Each entry names what failed, why, and what was changed. Figures in
+sections 1 to 4 are from schematic simulations at the corner named, run with
+``make sim``; section 5 names its own runs.
 
 1. Front end
 ============
@@ -303,14 +304,17 @@ schematic simulations at the corner named, run with ``make sim``.
    about 0.4 us on each real operation, so 2^16 clocks would have taken
    200 s against one CPU-minute. Every block now advances on the clock,
    DAC and chop edges and on a 50 ns grid between them, with the CCIA's two
-   settling parts solved exactly over each step. A +5 mV input read
+   settling parts solved exactly over each step. In model runs by hand
+   (2,000 clocks on model/nominal.params, then 2^16 clocks on the typical
+   parameters of the model bench), a +5 mV input read
    4.9273, 4.9276 and 4.9269 mV with 10, 50 and 100 ns grids, and
    qnoise_rz at typical read 0.907, 0.846 and 0.702 nV/rtHz, so the 50 ns
    grid stays within 7% of the 10 ns one at 0.5 ms a clock.
 
 5.2 Fast time constant of the CCIA's return below zero
    The two settling parts were first fitted to the error 10 ns after the DAC
-   return. The return starts with the DAC's 1.5 ns edge and a delay of about
+   return (``signoff sim`` of the model bench at typical, before commit
+   0dc1a67). The return starts with the DAC's 1.5 ns edge and a delay of about
    2 ns, so at 10 ns the error already sat below the slow part alone, and the
    fit gave a negative fast part at typical. The CCIA settling bench now
    also prints the area of the error (14.50 ns of the pulse at typical), and
@@ -319,8 +323,10 @@ schematic simulations at the corner named, run with ``make sim``.
 
 5.3 Folded noise of 13.1 nV/rtHz from a guessed pseudo-resistor
    With the pseudo-resistor and Cfb set to 1 ms, a guess, qnoise_rz read
-   13.10 nV/rtHz at typical against 9.48, and 15.7 with integrator 1's
-   chop loss set to zero, so neither the DAC return nor eps was the cause.
+   13.10 nV/rtHz at typical against 9.48 (``signoff sim`` of the model bench
+   before commit 0dc1a67, then model runs by hand on its parameters), and
+   15.7 with integrator 1's chop loss set to zero, so neither the DAC return
+   nor eps was the cause.
    With the DC path removed it read 0.92 nV/rtHz. At 1 ms the DC path
    follows the chopped DAC charge, whose low-frequency part is the
    bitstream's content near fchop, and the output chopper puts it back into

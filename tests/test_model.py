@@ -53,7 +53,7 @@ def test_settling_without_a_fast_part_fails(monkeypatch):
 
 
 def test_front_end_noise_adds_integrator_behind_gain(monkeypatch):
-    printed = {"ccia_noise": {"gain_200khz": [10.0], "vn_nv": [16.0, 15.0]},
+    printed = {"ccia_noise": {"gain_200khz": [10.0], "vn_nv": [16.0, 15.0], "poly_noise_ratio": [1.0]},
                "integrator1_noise": {"vn_int1_nv": [120.0]},
                "ccia_pseudo": {"pseudo_tau_us": [2.0e5]}}
     monkeypatch.setattr(characterise, "run_deck", lambda name, lines, folder: printed[name])
@@ -129,3 +129,27 @@ def test_phase_takes_the_smaller_gap(monkeypatch, gaps):
         "te_ns": [28.0], "dac_width_ns": [249.7], "gap_rz_ns": gaps, "gap_dac_ns": [120.3]})
     monkeypatch.setattr(characterise, "_body", lambda deck: [".control"])
     assert characterise.phase(None)["gap_rz_ns"] == 121.0
+
+
+@pytest.mark.parametrize("ratio", [0.0, 0.5, 2.0])
+def test_front_end_fails_without_poly_noise(monkeypatch, ratio):
+    printed = {"ccia_noise": {"gain_200khz": [10.0], "vn_nv": [16.0], "poly_noise_ratio": [ratio]},
+               "integrator1_noise": {"vn_int1_nv": [120.0]},
+               "ccia_pseudo": {"pseudo_tau_us": [2.0e5]}}
+    monkeypatch.setattr(characterise, "run_deck", lambda name, lines, folder: printed[name])
+    monkeypatch.setattr(characterise, "_body", lambda deck: [".control"])
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.front_end(None)
+
+
+@pytest.mark.parametrize("gap_dac", [130.0, 123.0])
+def test_phase_gaps_must_leave_a_break(monkeypatch, gap_dac):
+    # 500 - 249.7 - 121.0 - gap_dac: -0.7 ns (edges overlap) and 6.3 ns (a break)
+    monkeypatch.setattr(characterise, "run_deck", lambda name, lines, folder: {
+        "te_ns": [28.0], "dac_width_ns": [249.7], "gap_rz_ns": [121.0], "gap_dac_ns": [gap_dac]})
+    monkeypatch.setattr(characterise, "_body", lambda deck: [".control"])
+    if gap_dac > 129.3:
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.phase(None)
+    else:
+        assert characterise.phase(None)["gap_dac_ns"] == gap_dac
