@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long flow test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long model_function flow test clean
 
 all: netlists rtl venv layout pex
 
@@ -110,6 +110,10 @@ model_long: all
 	signoff sim corners/model_long.toml model_long_dc --corner fast_hot --out build/model_long/dc
 	signoff sim corners/model_long.toml model_long_inl --corner typical --out build/model_long/inl
 	signoff sim corners/model_long.toml model_long_spectrum --corner typical --out build/model_long/spectrum
+
+# The model's +5 mV reading at typical, its parameters measured there, outside CI
+model_function: all
+	signoff sim corners/model_function.toml model_function --corner typical --out build/model_function
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all

@@ -12,8 +12,12 @@ corner.
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
+
+from benches import integrator1_loop, integrator2_loop, loop
+from measure import loopgain
 
 ROOT = Path(__file__).resolve().parents[1]
 CHOP_HALF_PERIOD_NS = 2500.0
@@ -58,6 +62,94 @@ let corner = mid / sqrt(2)
 meas ac low_corner when gain=$&corner cross=1
 let pseudo_tau_us = 1e6 / (2 * pi * low_corner)
 echo pseudo_tau_us = $&pseudo_tau_us
+.endc
+"""
+
+
+# The quantizer bench's circuit with a 50 ps print step, which caps the
+# internal step. The decision delay reads within 1% of the bench's 10 ps run
+# at a seventh of its cost.
+QUANTIZER_CONTROL = """.control
+tran 0.05n 1.15u
+let half = vecmax(v(vdd)) / 2
+meas tran positive trig v(clk) val=$&half rise=1 td=590n targ v(q) val=$&half rise=1 td=590n
+meas tran negative trig v(clk) val=$&half rise=1 td=1.09u targ v(q) val=$&half fall=1 td=1.09u
+let delay_ns = max(positive, negative) * 1e9
+echo delay_ns = $&delay_ns
+.endc
+"""
+
+
+# The offset DAC bench's circuit up to the end of its 5 mV step: code 0
+# through the chop edges, referred to the input by the chopped gain
+RESIDUAL_CONTROL = """.control
+tran 1n 36u 0 5n
+let out = v(outp) - v(outn)
+meas tran zero avg out from=11u to=21u
+meas tran step avg out from=26u to=36u
+let gain = (step - zero) / 5m
+let code0_uv = 1e6 * zero / gain
+echo code0_uv = $&code0_uv
+.endc
+"""
+
+
+# The integrator swing benches' sweep, walked outward from zero and stopped
+# one point past the half-gain level on each side. Deep in saturation the
+# operating points cost most (over a minute at slow_cold), and the bench's own
+# interpolation between the same points gives the same figures.
+SWING_CONTROL = """.control
+let gain_at = vector(2)
+let level_at = vector(2)
+let swing_of = vector(2)
+alter vinp dc = 0.9
+alter vinn dc = 0.9
+op
+ac lin 1 10 10
+let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
+set gain_text = $&a
+setplot const
+let gain_zero = $gain_text
+destroy all
+let side = 0
+while side < 2
+  let direction = 1 - 2 * side
+  let last_gain = gain_zero
+  let last_output = 0
+  let swing_of[side] = -1
+  let k = 1
+  while k <= {steps}
+    let level = direction * k * 0.02
+    alter vinp dc = 0.9 + level / 2
+    alter vinn dc = 0.9 - level / 2
+    op
+    let vod = v(outp) - v(outn)
+    set vod_text = $&vod
+    ac lin 1 10 10
+    let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
+    set gain_text = $&a
+    setplot const
+    destroy all
+    let gain = $gain_text
+    let output = $vod_text
+    if gain < gain_zero / 2
+      let share = (last_gain - gain_zero / 2) / (last_gain - gain)
+      let swing_of[side] = abs(last_output + share * (output - last_output)) / 2
+      break
+    end
+    let last_gain = gain
+    let last_output = output
+    let k = k + 1
+  end
+  if swing_of[side] < 0
+    let swing_of[side] = abs(last_output) / 2
+  end
+  let side = side + 1
+end
+let swing_v = min(swing_of[0], swing_of[1])
+let ota_gain_db = db(gain_zero)
+echo ota_gain_db = $&ota_gain_db
+echo swing_v = $&swing_v
 .endc
 """
 
@@ -183,18 +275,102 @@ def offset_span(folder):
             "residual_offset_uv": _one(found, "offset_dac", "code0_uv")}
 
 
+def residual(folder):
+    found = run_deck("residual", _circuit(_body(ROOT / "benches/offset_dac.sp")) + RESIDUAL_CONTROL.splitlines(), folder)
+    return {"residual_offset_uv": _one(found, "residual", "code0_uv")}
+
+
 def passives(folder):
     found = run_deck("passives", _body(ROOT / "benches/model_passives.cir"), folder)
     return {name: _one(found, "model_passives", name) for name in ("r1c1_ns", "r2c2_ns", "rz_over_r2")}
 
 
+def loop_crossover_mhz(name, circuit, cell, instance, breaks, folder):
+    """Differential loop-gain crossover of an OTA in its integrator, as its loop bench splits it."""
+    work = folder / name
+    work.mkdir(parents=True, exist_ok=True)
+    try:
+        broken = loopgain.break_nets(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), cell, breaks)
+    except loopgain.LoopError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
+    (work / "cells_broken.spice").write_text(broken)
+    deck = [f"* {name}, model characterisation",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            ".include cells_broken.spice",
+            f".include {ROOT / circuit}",
+            *loop._control(instance, list(breaks)), ".end"]
+    (work / "run.sp").write_text("\n".join(deck) + "\n")
+    with open(work / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    text = (work / "ngspice.log").read_text(errors="replace")
+    trouble = TROUBLE.search(text)
+    if done.returncode or trouble:
+        raise CharacteriseError(f"ngspice failed in {work}: {trouble[0] if trouble else done.returncode}")
+    try:
+        frequency, ratio = loop.ratios(work)["dm"]
+        return loopgain.margin(frequency, ratio)[1] / 1e6
+    except loopgain.LoopError as error:
+        raise CharacteriseError(f"{name}: {error}") from None
+
+
+def integrator1(folder):
+    """OTA gain and clip level from the swing bench, bandwidth from the loop bench."""
+    swing = run_deck("integrator1_swing", _circuit(_body(ROOT / "benches/integrator1_swing.sp"))
+                     + SWING_CONTROL.replace("{steps}", "80").splitlines(), folder)
+    crossover = loop_crossover_mhz("integrator1_loop", "benches/integrator1_loop.cir", "ota_miller", "xdut.xota",
+                                   integrator1_loop.DRIVERS, folder)
+    return {"ota1_gain_db": _one(swing, "integrator1_swing", "ota_gain_db"),
+            "ota1_ugf_mhz": crossover,
+            "int1_swing_v": _one(swing, "integrator1_swing", "swing_v")}
+
+
+def integrator2(folder):
+    swing = run_deck("integrator2_swing", _circuit(_body(ROOT / "benches/integrator2_swing.sp"))
+                     + SWING_CONTROL.replace("{steps}", "70").splitlines(), folder)
+    crossover = loop_crossover_mhz("integrator2_loop", "benches/integrator2_loop.cir", "ota_folded", "xdut.xota",
+                                   integrator2_loop.DRIVERS, folder)
+    return {"ota2_gain_db": _one(swing, "integrator2_swing", "ota_gain_db"),
+            "ota2_ugf_mhz": crossover,
+            "int2_swing_v": _one(swing, "integrator2_swing", "swing_v")}
+
+
+def ccia_clip(folder):
+    """Differential output level of the CCIA where its gain has halved."""
+    found = run_deck("ccia_swing", _body(ROOT / "benches/ccia_swing.sp"), folder)
+    return {"ccia_clip_v": 2.0 * _one(found, "ccia_swing", "swing_v")}
+
+
+def quantizer_delay(folder):
+    found = run_deck("quantizer", _circuit(_body(ROOT / "benches/quantizer.sp")) + QUANTIZER_CONTROL.splitlines(), folder)
+    return {"quantizer_delay_ns": _one(found, "quantizer", "delay_ns")}
+
+
+def quantizer_offset(folder):
+    found = run_deck("quantizer_offset", _body(ROOT / "benches/quantizer_offset.sp"), folder)
+    return {"quantizer_offset_mv": _one(found, "quantizer_offset", "offset_mv")}
+
+
 GROUPS = {"phase": phase, "settling": settling, "front_end": front_end, "chop_loss": chop_loss,
-          "offset_span": offset_span, "passives": passives}
+          "offset_span": offset_span, "residual": residual, "passives": passives,
+          "integrator1": integrator1, "integrator2": integrator2, "ccia_clip": ccia_clip,
+          "quantizer_delay": quantizer_delay, "quantizer_offset": quantizer_offset}
 
 
-def characterise(groups, folder):
-    """Parameters of the named groups, in order."""
+def _cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def characterise(groups, folder, costs=None):
+    """Parameters of the named groups, in order; costs, when given, gets the CPU seconds of each group."""
+    unknown = [group for group in groups if group not in GROUPS]
+    if unknown:
+        raise CharacteriseError(f"no characterisation group {', '.join(unknown)}")
     found = {}
     for group in groups:
+        start = _cpu_seconds()
         found.update(GROUPS[group](folder))
+        if costs is not None:
+            costs[group] = _cpu_seconds() - start
     return found

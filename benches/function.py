@@ -3,23 +3,26 @@
 # ----------------------------------------------------------------------------
 import sys
 
-from benches import characterise, model_run, whole
+from benches import characterise, model_function, model_run, whole
 from measure import bitstream
 
 VIN_MV = 5.0
 TSTOP_US = 80
 SETTLED_US = 27
-MODEL_SETTLE = 200
-MODEL_CLOCKS = 2000
 FULL_SCALE_MV = 10.0
-GROUPS = ["phase", "settling", "front_end", "passives"]
+GROUPS = model_function.GROUPS
 
 
 def model_reading():
-    """The model's +5 mV reading with this corner's parameters."""
-    model = model_run.characterised(GROUPS)
-    bits, _ = model.run("function", offset_mv=VIN_MV, settle=MODEL_SETTLE, clocks=MODEL_CLOCKS)
-    return bitstream.millivolts(bitstream.triangular_mean(bits))
+    """The model's +5 mV reading with this corner's parameters. Any failure
+    leaves as one of the errors that main reports, never as a crash."""
+    try:
+        model = model_run.characterised(GROUPS, model_function.TYPICAL)
+        return model_function.reading(model)
+    except (characterise.CharacteriseError, model_run.ModelError, bitstream.BitstreamError, OSError):
+        raise
+    except Exception as error:
+        raise model_run.ModelError(f"{type(error).__name__}: {error}") from error
 
 
 def main():

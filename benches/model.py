@@ -13,15 +13,16 @@ SETTLE = 2000
 TONE_MV = 9.0
 TONE_NEAR_HZ = 244.0
 
-# what the three figures depend on (design review, finding 12)
-GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives"]
+GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives", "integrator1", "integrator2", "ccia_clip"]
+
+# typical values, each exempted by its sweep in the datasheet's model section
+TYPICAL = ["residual_offset_uv", "offset_span_mv", "quantizer_offset_mv", "quantizer_delay_ns"]
 
 
-def main():
-    model = model_run.characterised(GROUPS)
+def figures(model, settle=SETTLE, **changes):
     vdfs = model.vdfs_mv()
     tone_hz = spectrum.coherent_tone_hz(spectrum.FS_HZ, CLOCKS, TONE_NEAR_HZ)
-    tone = dict(tone_mv=TONE_MV, tone_hz=tone_hz, settle=SETTLE, clocks=CLOCKS)
+    tone = dict(tone_mv=TONE_MV, tone_hz=tone_hz, settle=settle, clocks=CLOCKS, **changes)
 
     # chop edges in the RZ phase, then mid DAC pulse, thermal noise off
     bits, _ = model.run("qnoise_rz", chop_phase=0, noise_nv=0, **tone)
@@ -34,12 +35,18 @@ def main():
     # thermal noise on
     bits, _ = model.run("sndr", chop_phase=0, **tone)
     sndr = spectrum.sndr_db(bits, tone_hz)
+    return {"qnoise_rz_nv": qnoise_rz, "qnoise_ideal_nv": ideal, "qnoise_dac_nv": qnoise_dac,
+            "sndr_db": sndr, "vdfs_mv": vdfs}
 
-    print(f"qnoise_rz_nv = {qnoise_rz:.4f}")
-    print(f"qnoise_ideal_nv = {ideal:.4f}")
-    print(f"qnoise_dac_nv = {qnoise_dac:.4f}")
-    print(f"sndr_db = {sndr:.3f}")
-    print(f"vdfs_mv = {vdfs:.4f}")
+
+def main():
+    model = model_run.characterised(GROUPS, TYPICAL)
+    found = figures(model)
+    print(f"qnoise_rz_nv = {found['qnoise_rz_nv']:.4f}")
+    print(f"qnoise_ideal_nv = {found['qnoise_ideal_nv']:.4f}")
+    print(f"qnoise_dac_nv = {found['qnoise_dac_nv']:.4f}")
+    print(f"sndr_db = {found['sndr_db']:.3f}")
+    print(f"vdfs_mv = {found['vdfs_mv']:.4f}")
     print(f"model_cpu_s = {model.cpu_seconds:.1f}")
     return 0
 

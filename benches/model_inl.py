@@ -11,18 +11,28 @@ from measure import bitstream, spectrum
 POINTS = 21
 SETTLE = 200
 WINDOW_CLOCKS = 2000
-GROUPS = ["settling", "front_end", "passives"]
+GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives", "integrator1", "integrator2", "ccia_clip"]
+
+# typical values, each exempted by its sweep in the datasheet's model section
+TYPICAL = ["residual_offset_uv", "offset_span_mv", "quantizer_offset_mv", "quantizer_delay_ns"]
 
 
-def main():
-    model = model_run.characterised(GROUPS)
+def figures(model, settle=SETTLE, **changes):
     inputs = np.linspace(-10.0, 10.0, POINTS)
     readings = []
     for point, vin in enumerate(inputs):
-        bits, _ = model.run(f"inl_{point}", offset_mv=vin, settle=SETTLE, clocks=WINDOW_CLOCKS, noise_nv=0)
+        bits, _ = model.run(f"inl_{point}", offset_mv=vin, settle=settle, clocks=WINDOW_CLOCKS,
+                            **dict(dict(noise_nv=0), **changes))
         readings.append(bitstream.millivolts(bitstream.triangular_mean(bits)))
-        print(f"* {vin:+.2f} mV reads {readings[-1]:+.4f} mV")
-    print(f"inl_ppm = {spectrum.inl_ppm(inputs, readings):.2f}")
+    return {"inl_ppm": spectrum.inl_ppm(inputs, readings), "inputs": inputs, "readings": readings}
+
+
+def main():
+    model = model_run.characterised(GROUPS, TYPICAL)
+    found = figures(model)
+    for vin, reading in zip(found["inputs"], found["readings"]):
+        print(f"* {vin:+.2f} mV reads {reading:+.4f} mV")
+    print(f"inl_ppm = {found['inl_ppm']:.2f}")
     print(f"model_cpu_s = {model.cpu_seconds:.1f}")
     return 0
 

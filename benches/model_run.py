@@ -2,6 +2,7 @@
 # model_run.py   parameter file, compile and run of the model
 # ----------------------------------------------------------------------------
 import os
+import re
 import resource
 import subprocess
 from pathlib import Path
@@ -16,6 +17,12 @@ SOURCES = [ROOT / "rtl/controller.sv", ROOT / "benches/model_top.sv"]
 PERIOD_NS = 500.0
 SEED = 20260101  # noise seed of every model run ("model noise seed")
 
+# Solver settings, the same at every corner
+SETTINGS = ("step_ns", "chop_phase")
+
+# Printed by a group for a check, read by no block
+CHECKED_ONLY = {"gap_dac_ns"}
+
 
 class ModelError(Exception):
     """The model gave no reading."""
@@ -23,26 +30,64 @@ class ModelError(Exception):
 
 def read_params(path):
     values = {}
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#")[0].strip()
-        if line:
-            name, value = line.split()
-            values[name] = float(value)
+        if not line:
+            continue
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError
+            values[words[0]] = float(words[1])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a name and a number: {line}") from None
+    return values
+
+
+def model_parameters():
+    """Names that the model's blocks read, in the order of their files."""
+    names = []
+    for source in sorted((ROOT / "model").glob("*.sv")):
+        for name in re.findall(r'parameters::value\("(\w+)"\)', source.read_text()):
+            if name not in names:
+                names.append(name)
+    if not names:
+        raise ModelError("the model's sources read no parameter")
+    return names
+
+
+def assemble(measured, typical, nominal, names):
+    """{name: value} for every parameter in names: the settings and the exempted
+    (typical) ones from nominal, every other one measured. Anything else fails."""
+    unknown = sorted(set(measured) - set(names) - CHECKED_ONLY)
+    if unknown:
+        raise ModelError(f"the model has no parameter {', '.join(unknown)}")
+    both = sorted(set(measured) & set(typical))
+    if both:
+        raise ModelError(f"{', '.join(both)} both measured and exempted")
+    values = {}
+    for name in names:
+        if name in measured:
+            values[name] = measured[name]
+        elif name in SETTINGS or name in typical:
+            if name not in nominal:
+                raise ModelError(f"{NOMINAL.name} holds no {name}")
+            values[name] = nominal[name]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"not measured at this corner: {', '.join(missing)}")
     return values
 
 
 class Model:
     """The model compiled in a run folder, with the corner's parameters."""
 
-    def __init__(self, folder, measured):
+    def __init__(self, folder, measured, typical=()):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.values = read_params(NOMINAL)
-        unknown = set(measured) - set(self.values) - {"gap_dac_ns"}
-        if unknown:
-            raise ModelError(f"the model has no parameter {', '.join(sorted(unknown))}")
+        self.values = assemble(measured, typical, read_params(NOMINAL), model_parameters())
         self.measured = dict(measured)
-        self.values.update({name: value for name, value in measured.items() if name in self.values})
+        self.typical = set(typical)
         self.cpu_seconds = 0.0
         self.binary = self.folder / "model.vvp"
         done = subprocess.run(["iverilog", "-g2012", "-o", str(self.binary), "-c", str(ROOT / "model/files.f"),
@@ -58,20 +103,28 @@ class Model:
     def write(self, name, **changes):
         path = self.folder / f"{name}.params"
         values = dict(self.values, **changes)
-        lines = ["# model parameters of this run: measured at the corner where marked, else model/nominal.params"]
+        lines = ["# model parameters of this run"]
         for key, value in values.items():
-            source = "  # measured" if key in self.measured and key not in changes else ""
-            lines.append(f"{key:22s} {value:.6g}{source}")
+            if key in changes:
+                source = "set by the run"
+            elif key in self.measured:
+                source = "measured"
+            elif key in self.typical:
+                source = "typical, exempted"
+            else:
+                source = "solver setting"
+            lines.append(f"{key:22s} {value:<12.6g}  # {source}")
         path.write_text("\n".join(lines) + "\n")
         return path
 
-    def run(self, name, offset_mv=0.0, tone_mv=0.0, tone_hz=0.0, search=0, settle=200, clocks=2000, extra=(), **changes):
+    def run(self, name, offset_mv=0.0, tone_mv=0.0, tone_hz=0.0, search=0, settle=200, clocks=2000, extra=(),
+            seed=SEED, **changes):
         """Bits (+1, -1) at the falling edges, and (done_ns, code) when searching."""
         params = self.write(name, **changes)
         bits_path = self.folder / f"{name}.bits"
         bits_path.unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        done = subprocess.run(["vvp", "-n", str(self.binary), f"+parameters={params}", f"+seed={SEED}",
+        done = subprocess.run(["vvp", "-n", str(self.binary), f"+parameters={params}", f"+seed={seed}",
                                f"+offset_mv={offset_mv}", f"+tone_mv={tone_mv}", f"+tone_hz={tone_hz}",
                                f"+search={search}", f"+settle={settle}", f"+clocks={clocks}",
                                f"+bits={bits_path}", *extra], cwd=self.folder, capture_output=True, text=True)
@@ -100,9 +153,15 @@ def folder():
     return Path(os.environ["SIGNOFF_DIR"])
 
 
-def characterised(groups):
-    """The model compiled in the run folder, with the named groups measured at this corner."""
-    measured = characterise.characterise(groups, folder())
+def characterised(groups, typical=()):
+    """The model compiled in the run folder, with the named groups measured at
+    this corner and the exempted parameters at their typical values."""
+    costs = {}
+    measured = characterise.characterise(groups, folder(), costs)
     for name, value in measured.items():
         print(f"* {name} {value:.6g}")
-    return Model(folder() / "model", measured)
+    for name in typical:
+        print(f"* {name} typical, exempted")
+    shares = ", ".join(f"{group} {seconds:.1f}" for group, seconds in costs.items())
+    print(f"* characterisation took {sum(costs.values()):.1f} CPU-s ({shares})", flush=True)
+    return Model(folder() / "model", measured, typical)

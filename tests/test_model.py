@@ -153,3 +153,169 @@ def test_phase_gaps_must_leave_a_break(monkeypatch, gap_dac):
             characterise.phase(None)
     else:
         assert characterise.phase(None)["gap_dac_ns"] == gap_dac
+
+
+# ----------------------------------------------------------------------------
+# Groups of the loop filter, the CCIA's clip and the quantizer
+# ----------------------------------------------------------------------------
+def fake_decks(monkeypatch, printed, crossovers=None):
+    monkeypatch.setattr(characterise, "run_deck", lambda name, lines, folder: printed[name])
+    monkeypatch.setattr(characterise, "_body", lambda deck: [".control"])
+    monkeypatch.setattr(characterise, "loop_crossover_mhz",
+                        lambda name, circuit, cell, instance, breaks, folder: (crossovers or {})[cell])
+
+
+def test_integrators_take_gain_swing_and_crossover_of_their_own_ota(monkeypatch):
+    printed = {"integrator1_swing": {"ota_gain_db": [67.3], "swing_v": [0.649]},
+               "integrator2_swing": {"ota_gain_db": [48.3], "swing_v": [0.523]}}
+    fake_decks(monkeypatch, printed, {"ota_miller": 17.4, "ota_folded": 26.8})
+    assert characterise.integrator1(None) == {"ota1_gain_db": 67.3, "ota1_ugf_mhz": 17.4, "int1_swing_v": 0.649}
+    assert characterise.integrator2(None) == {"ota2_gain_db": 48.3, "ota2_ugf_mhz": 26.8, "int2_swing_v": 0.523}
+
+
+@pytest.mark.parametrize("swings", [[0.524, 0.510], [0.510, 0.524]])
+def test_ccia_clip_is_the_smaller_swing_differential(monkeypatch, swings):
+    fake_decks(monkeypatch, {"ccia_swing": {"swing_v": swings}})
+    assert characterise.ccia_clip(None)["ccia_clip_v"] == pytest.approx(1.020)
+
+
+def test_quantizer_groups(monkeypatch):
+    fake_decks(monkeypatch, {"quantizer": {"delay_ns": [1.38]}, "quantizer_offset": {"offset_mv": [-0.25]}})
+    assert characterise.quantizer_delay(None) == {"quantizer_delay_ns": 1.38}
+    assert characterise.quantizer_offset(None) == {"quantizer_offset_mv": -0.25}
+
+
+@pytest.mark.parametrize("group, printed", [
+    ("integrator1", {"integrator1_swing": {"ota_gain_db": [67.3]}}),
+    ("integrator2", {"integrator2_swing": {"swing_v": [0.5]}}),
+    ("ccia_clip", {"ccia_swing": {"gain_zero": [10.5]}}),
+    ("quantizer_offset", {"quantizer_offset": {"trip_up_mv": [0.05]}}),
+    ("residual", {"residual": {}}),
+])
+def test_group_without_its_figure_fails(monkeypatch, group, printed):
+    fake_decks(monkeypatch, printed, {"ota_miller": 17.4, "ota_folded": 26.8})
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.GROUPS[group](None)
+
+
+def test_unknown_group_fails():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.characterise(["phase", "integrator3"], None)
+
+
+def test_characterise_counts_each_group(monkeypatch):
+    monkeypatch.setitem(characterise.GROUPS, "passives", lambda folder: {"r1c1_ns": 320.0})
+    costs = {}
+    assert characterise.characterise(["passives"], None, costs) == {"r1c1_ns": 320.0}
+    assert list(costs) == ["passives"] and costs["passives"] >= 0.0
+
+
+def test_loop_crossover_reads_the_differential_runs(monkeypatch, tmp_path):
+    # T = 1000 / (j f / 1 MHz): |T| falls through 1 at 1 GHz in the DM runs,
+    # at 10 MHz in the CM runs
+    frequency = np.logspace(5, 10, 201)
+
+    def fake_ratios(folder):
+        return {"dm": (frequency, 1000.0 / (1j * frequency / 1e6)), "cm": (frequency, 10.0 / (1j * frequency / 1e6))}
+
+    class Done:
+        returncode = 0
+
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setattr(characterise.loopgain, "break_nets", lambda text, cell, breaks: "")
+    monkeypatch.setattr(characterise.subprocess, "run", lambda *args, **kwargs: Done())
+    monkeypatch.setattr(characterise.loop, "ratios", fake_ratios)
+    found = characterise.loop_crossover_mhz("loop", "benches/integrator1_loop.cir", "ota_miller", "xdut.xota",
+                                            {"outp": ["XM6"], "outn": ["XM7"]}, tmp_path)
+    assert found == pytest.approx(1000.0, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Parameters of a corner run
+# ----------------------------------------------------------------------------
+NAMES = ["step_ns", "te_ns", "ccia_gain", "quantizer_delay_ns"]
+NOMINAL = {"step_ns": 50.0, "te_ns": 28.0, "ccia_gain": 10.5, "quantizer_delay_ns": 1.4}
+
+
+def test_assemble_takes_measured_exempted_and_settings():
+    values = model_run.assemble({"te_ns": 39.4, "ccia_gain": 10.4, "gap_dac_ns": 120.0}, ["quantizer_delay_ns"],
+                                NOMINAL, NAMES)
+    assert values == {"step_ns": 50.0, "te_ns": 39.4, "ccia_gain": 10.4, "quantizer_delay_ns": 1.4}
+
+
+def test_unmeasured_parameter_fails_without_falling_back():
+    with pytest.raises(model_run.ModelError, match="ccia_gain"):
+        model_run.assemble({"te_ns": 39.4}, ["quantizer_delay_ns"], NOMINAL, NAMES)
+
+
+@pytest.mark.parametrize("measured, typical", [
+    ({"te_ns": 39.4, "ccia_gain": 10.4, "quantizer_delay_ns": 1.5}, ["quantizer_delay_ns"]),
+    ({"te_ns": 39.4, "ccia_gain": 10.4, "quantizer_delay_ns": 1.5, "tau_in_ns": 4.0}, []),
+])
+def test_parameter_both_ways_or_unknown_fails(measured, typical):
+    with pytest.raises(model_run.ModelError):
+        model_run.assemble(measured, typical, NOMINAL, NAMES)
+
+
+def test_exempted_parameter_missing_from_nominal_fails():
+    with pytest.raises(model_run.ModelError):
+        model_run.assemble({"te_ns": 39.4, "ccia_gain": 10.4}, ["quantizer_delay_ns"],
+                           {"step_ns": 50.0}, NAMES)
+
+
+def test_model_reads_every_nominal_parameter():
+    # the controller's bench runs the whole model on the nominal file alone
+    names = model_run.model_parameters()
+    assert set(names) == set(model_run.read_params(model_run.NOMINAL))
+    assert "ota1_ugf_mhz" in names and "quantizer_offset_mv" in names
+
+
+@pytest.mark.parametrize("bench", ["model", "model_search", "model_inl", "model_function"])
+def test_each_bench_measures_or_exempts_every_parameter(bench):
+    module = __import__(f"benches.{bench}", fromlist=["GROUPS", "TYPICAL"])
+    measured = dict.fromkeys(group_parameters(module.GROUPS), 1.0)
+    values = model_run.assemble(measured, module.TYPICAL, model_run.read_params(model_run.NOMINAL),
+                                model_run.model_parameters())
+    assert set(values) == set(model_run.model_parameters())
+
+
+GROUP_NAMES = {
+    "phase": ["te_ns", "dac_width_ns", "gap_rz_ns", "gap_dac_ns"],
+    "settling": ["ccia_tau_slow_ns", "ccia_slow_share", "ccia_tau_fast_ns", "ccia_dac_gain"],
+    "front_end": ["ccia_gain", "noise_nv", "pseudo_tau_us"],
+    "chop_loss": ["int1_eps_pct"],
+    "offset_span": ["offset_span_mv", "residual_offset_uv"],
+    "residual": ["residual_offset_uv"],
+    "passives": ["r1c1_ns", "r2c2_ns", "rz_over_r2"],
+    "integrator1": ["ota1_gain_db", "ota1_ugf_mhz", "int1_swing_v"],
+    "integrator2": ["ota2_gain_db", "ota2_ugf_mhz", "int2_swing_v"],
+    "ccia_clip": ["ccia_clip_v"],
+    "quantizer_delay": ["quantizer_delay_ns"],
+    "quantizer_offset": ["quantizer_offset_mv"],
+}
+
+
+def group_parameters(groups):
+    return [name for group in groups for name in GROUP_NAMES[group]]
+
+
+def test_group_names_cover_every_group():
+    assert set(GROUP_NAMES) == set(characterise.GROUPS)
+
+
+@pytest.mark.parametrize("text", ["te_ns 28.0 39.4\n", "te_ns twenty\n", "te_ns\n"])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "run.params"
+    path.write_text(text)
+    with pytest.raises(model_run.ModelError):
+        model_run.read_params(path)
+
+
+def test_unexpected_model_error_reaches_the_function_bench_as_a_model_error(monkeypatch):
+    def broken(groups, typical):
+        raise KeyError("SIGNOFF_NETLIST")
+    monkeypatch.setattr(function.model_run, "characterised", broken)
+    with pytest.raises(model_run.ModelError, match="SIGNOFF_NETLIST"):
+        function.model_reading()
