@@ -19,6 +19,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 NETS = ["vgp", "vgn", "xp", "xn", "oap", "oan", "outp", "outn"]
+INPUT_PLATES = {"vgp": "xp", "vgn": "xn"}  # each virtual ground's own Cin input plate
+SCHEMATIC_ESTIMATE_FF = 100.0                # wire load that the schematic carried on each virtual ground
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -70,6 +72,15 @@ def net_totals(found, nets):
             for net, parts in partners.items()}
 
 
+def split(totals, net, plate):
+    """(farads to the net's own input plate, farads elsewhere) of one virtual ground."""
+    total, parts = totals[net]
+    to_plate = dict(parts).get(plate)
+    if to_plate is None:
+        raise RecordError(f"{net} has no capacitance to {plate}")
+    return to_plate, total - to_plate
+
+
 def bounding_box_um(gds):
     """(width, height) of the top cell of a GDS file, in um."""
     import klayout.db as db
@@ -106,6 +117,15 @@ def main():
         total, parts = totals[net]
         largest = ", ".join(f"{other} {farads * 1e15:.1f}" for other, farads in parts[:3])
         lines += [f"   * - {net}", f"     - {total * 1e15:.1f}", f"     - {largest}"]
+    lines += ["", "Of each virtual ground's capacitance, the part to its own Cin input plate",
+              "adds to Cin and so to the signal gain, and the rest is parasitic. The table",
+              f"sets the parasitic part against the {SCHEMATIC_ESTIMATE_FF:.0f} fF that the schematic estimated.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Net", "     - To its Cin input plate, fF", "     - Parasitic, fF", "     - Against the estimate"]
+    for net, plate in INPUT_PLATES.items():
+        to_plate, rest = split(totals, net, plate)
+        lines += [f"   * - {net}", f"     - {to_plate * 1e15:.1f} ({plate})", f"     - {rest * 1e15:.1f}",
+                  f"     - {rest * 1e15 / SCHEMATIC_ESTIMATE_FF:.2f} times"]
     (ROOT / "doc/layout_records.rst").write_text("\n".join(lines) + "\n")
     picture(gds, ROOT / "doc/ccia_layout.png")
     print("\n".join(lines))

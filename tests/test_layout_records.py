@@ -58,3 +58,16 @@ def test_partners_are_sorted_whatever_the_line_order():
 def test_a_missing_or_garbled_input_fails(text, cell, nets):
     with pytest.raises(records.RecordError):
         records.net_totals(records.capacitors(text, cell), nets)
+
+
+def test_split_keeps_the_input_plate_apart():
+    totals = records.net_totals(records.capacitors(NETLIST, "ccia"), ["vgp"])
+    to_plate, rest = records.split(totals, "vgp", "xp")
+    assert to_plate == pytest.approx(250e-15)
+    assert rest == pytest.approx(3.5e-15)
+
+
+def test_split_fails_without_the_plate():
+    totals = records.net_totals(records.capacitors(NETLIST, "ccia"), ["vgn"])
+    with pytest.raises(records.RecordError):
+        records.split(totals, "vgn", "xn")
