@@ -502,45 +502,137 @@ Counted against the whole IP's supply current at typical (0.98 mW at 1.8 V,
 The real-number model (model/) runs in Icarus with the controller's RTL
 unchanged, one module a block. Each block is advanced on the clock, DAC and
 chop edges and on a 50 ns grid between them. The CCIA is a chopped gain with
-a two-part settling, each part solved exactly over a step, a pseudo-resistor
-DC path in its chopped domain, a charge kick at each input chopper edge that
-gives the residual offset, and the front end's white noise as a seeded
-Gaussian source. Integrator 1 is an inverting RC integrator with the OTA's
-finite gain and bandwidth, clip level and the state lost at each chop edge;
-integrator 2 adds the Rz zero. The quantizer has an offset and a delay, and
-the DAC is framed by the phase generator's measured te and pulse width. The
-chop edge sits at the measured RZ gap, and the characterisation fails when
-the two measured gaps and the pulse leave no break of 0 to 20 ns between
-the chopper phases in the period.
-
-The table lists the parameters that the model bench measured at each corner
-in the sign-off run named in section 6. The input chopper's loss is carried by
-the measured return of the CCIA, whose bench holds the bridge and the
+a two-part settling, each part solved exactly over a step, an output clip, a
+pseudo-resistor DC path in its chopped domain, a charge kick at each input
+chopper edge that gives the residual offset, and the front end's white noise
+as a seeded Gaussian source. Integrator 1 is an inverting RC integrator with
+the OTA's finite gain and bandwidth, clip level and the state lost at each
+chop edge; integrator 2 adds the Rz zero. The quantizer has an offset and a
+delay, and the DAC is framed by the phase generator's measured te and pulse
+width. The chop edge sits at the measured RZ gap, and the characterisation
+fails when the two measured gaps and the pulse leave no break of 0 to 20 ns
+between the chopper phases in the period. The input chopper's loss is carried
+by the measured return of the CCIA, whose bench holds the bridge and the
 chopper, so no separate (1 kOhm + Ron) Cin is added on top of it.
+
+Characterisation
+----------------
+
+Every model bench simulates its parameters at its own corner before the
+model runs, through the same header and netlist as the transistor rows, and
+prints the CPU seconds that this took. The groups and the decks that give
+them are listed below. The integrator swing decks are walked outward from
+zero and stopped past the half-gain point, which gives the figures of the
+swing rows for about two thirds of their cost, and the quantizer's delay is read
+with a 50 ps print step, within 1% of the quantizer row.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 14 14 14 24
+   :widths: 18 42 40
+
+   * - Group
+     - Parameters
+     - Deck
+   * - phase
+     - te, DAC pulse width, both gaps around the chop edge
+     - phase generator bench, to its first chop edge
+   * - settling
+     - CCIA time constants, slow share, DAC gain
+     - CCIA settling bench
+   * - front_end
+     - CCIA signal gain, front-end white noise, pseudo-resistor
+     - CCIA noise bench, integrator 1 noise deck
+   * - chop_loss
+     - integrator 1 state lost per chop edge
+     - integrator 1 eps bench
+   * - passives
+     - R1 C1, R2 C2, Rz / R2
+     - model_passives.cir
+   * - integrator1, integrator2
+     - OTA gain, loop crossover, swing per side
+     - integrator swing benches, integrator loop benches (differential)
+   * - ccia_clip
+     - CCIA output clip
+     - ccia_swing.sp (bridge ramp, chop held)
+   * - residual
+     - residual offset
+     - offset DAC bench at code 0, to the end of its 5 mV step
+   * - offset_span
+     - offset DAC span and residual offset
+     - offset DAC bench
+   * - quantizer_delay, quantizer_offset
+     - quantizer delay at 1 mV, quantizer offset
+     - quantizer bench, quantizer_offset.sp (0.1 mV a clock ramps)
+
+Each bench characterises the groups that its own figures use, and takes
+the remaining parameters at their typical values from model/nominal.params
+only where the sweep below exempts them. A parameter that is neither measured
+nor exempted stops the bench, and the function bench then prints the cause
+and leaves the agreement figure out. The table gives each bench's groups
+and the CPU seconds of its characterisation in runs of ``signoff sim`` on
+commit d002ff3 while the machine was shared with other runs. The integrator
+swing decks dominate at slow_cold (68 and 19 CPU-s). Corners marked
+"not run" were not characterised on this commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Bench
+     - Groups
+     - Characterisation, CPU-s (typical, slow_cold, fast_hot)
+   * - model
+     - phase, settling, front_end, chop_loss, passives, integrator1,
+       integrator2, ccia_clip
+     - not run, 126.8, not run
+   * - model_search
+     - phase, settling, front_end, chop_loss, offset_span, passives
+     - 56.9, 65.2 and 56.1 (at -10, 0 and +10 mV), not run, not run
+   * - model_inl
+     - phase, settling, front_end, chop_loss, passives, integrator1,
+       integrator2, ccia_clip
+     - not run
+   * - function
+     - phase, settling, front_end, chop_loss, residual, passives
+     - 50.5 (model_function bench), not run, not run
+
+Parameters
+----------
+
+The table lists every parameter at each corner. Each column comes from one
+run of ``signoff sim corners/model_function.toml model_parameters``, which
+characterises every group at that corner (schematic blocks, CCIA extracted),
+made for this table; the model benches print the same values for the groups
+that they measure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 30
 
    * - Parameter
      - typical
      - slow_cold
      - fast_hot
      - From
-   * - RZ start to chop edge, ns
-     - 123.3
-     - 126.5
-     - 121.9
-     - phase generator bench
    * - te, ns
      - 28.0
      - 39.4
      - 21.9
      - phase generator bench
    * - DAC pulse width, ns
-     - 249.7
-     - 249.8
-     - 249.8
+     - 249.73
+     - 249.80
+     - 249.83
+     - phase generator bench
+   * - RZ start to chop edge, ns
+     - 123.3
+     - 126.5
+     - 121.9
+     - phase generator bench
+   * - last chop edge to DAC phase, ns (check only)
+     - 120.3
+     - 115.7
+     - 122.3
      - phase generator bench
    * - CCIA slow time constant, ns
      - 15.41
@@ -557,27 +649,42 @@ chopper, so no separate (1 kOhm + Ron) Cin is added on top of it.
      - 3.40
      - 5.57
      - CCIA settling bench (error area)
-   * - CCIA signal gain, V/V
-     - 10.51
-     - 10.40
-     - 10.52
-     - CCIA noise bench, 200 kHz
    * - DAC gain, V/V of plate step
      - 0.3942
      - 0.3920
      - 0.3946
      - CCIA settling bench
-   * - Front-end white noise, nV/rtHz
+   * - CCIA signal gain, V/V
+     - 10.51
+     - 10.40
+     - 10.52
+     - CCIA noise bench, 200 kHz
+   * - front-end white noise, nV/rtHz
      - 18.36
      - 17.98
      - 18.08
      - CCIA and integrator 1 .noise
-   * - Pseudo-resistor and Cfb, ms
+   * - pseudo-resistor and Cfb, ms
      - 269.6
      - 319.3
      - 30.4
      - CCIA gain's low corner
-   * - Integrator 1 state lost per chop edge, %
+   * - CCIA output clip, V differential
+     - 1.048
+     - 1.012
+     - 1.018
+     - CCIA swing deck
+   * - residual offset, uV
+     - -17.8
+     - -17.0
+     - -19.1
+     - offset DAC bench, code 0
+   * - offset DAC span, mV
+     - 11.27
+     - 11.27
+     - 11.27
+     - offset DAC bench
+   * - integrator 1 state lost per chop edge, %
      - 0.0170
      - 0.0029
      - 0.0491
@@ -587,6 +694,21 @@ chopper, so no separate (1 kOhm + Ron) Cin is added on top of it.
      - 384.2
      - 257.8
      - kit resistors and MIM capacitors
+   * - integrator 1 OTA gain, dB
+     - 67.3
+     - 66.7
+     - 58.7
+     - integrator 1 swing bench
+   * - integrator 1 loop crossover, MHz
+     - 17.4
+     - 14.0
+     - 21.9
+     - integrator 1 loop bench
+   * - integrator 1 swing per side, V
+     - 0.649
+     - 0.531
+     - 0.639
+     - integrator 1 swing bench
    * - R2 C2, ns
      - 2399
      - 2872
@@ -597,15 +719,224 @@ chopper, so no separate (1 kOhm + Ron) Cin is added on top of it.
      - 0.2729
      - 0.2728
      - kit resistors
+   * - integrator 2 OTA gain, dB
+     - 48.3
+     - 46.8
+     - 49.1
+     - integrator 2 swing bench
+   * - integrator 2 loop crossover, MHz
+     - 26.8
+     - 20.4
+     - 34.5
+     - integrator 2 loop bench
+   * - integrator 2 swing per side, V
+     - 0.523
+     - 0.527
+     - 0.473
+     - integrator 2 swing bench
+   * - quantizer delay at 1 mV, ns
+     - 1.38
+     - 3.18
+     - 1.12
+     - quantizer bench, 50 ps step
+   * - quantizer offset, mV
+     - 0.00
+     - 0.00
+     - +0.05
+     - quantizer offset deck
 
-The OTA gains and bandwidths, the integrators' clip levels, the quantizer's
-offset and delay and the CCIA's output clip come from model/nominal.params,
-which holds the typical figures of the integrator loop and swing benches and
-the quantizer bench (the clip levels at their worst corner). Those benches
-would take the model bench past its two CPU-minutes of characterisation. The
-residual offset is measured at the corner by the model search bench, which
-runs the offset DAC bench for its span anyway, and is the typical figure
-elsewhere.
+The quantizer's offset is resolved to half a ramp step (0.05 mV); with no
+mismatch the schematic's StrongARM trips within that at every corner.
+
+Exemptions
+----------
+
+A parameter stays at its typical value in a bench only where the bench's own
+figures, run on the typical corner's parameters with that one parameter set
+to the smallest and then the largest value of the table above, move by no
+more than the figure's scatter. The scatter is the largest difference between
+runs that differ only in their start: a longer settle before the window, or
+another noise seed. The quantizer's offset is swept over its resolution
+(-0.05 to +0.05 mV). The sweeps ran the benches' own figure functions in
+Icarus, outside signoff, on the parameters of the typical model_parameters
+run.
+
+The function bench's model reading (the agreement figure, and
+``make model_function``) reads 4.92649 mV at +5 mV on the typical parameters.
+Settles of 250, 300, 350 and 400 clocks and noise seeds 20260102 and
+20260103 read 4.92537 to 4.92642 mV, so its scatter is 0.00112 mV
+(0.011% FS). Every sweep stays inside it, and the ten parameters below stay
+at typical in that bench. The model_function bench itself read 4.9240 mV at
+typical (``signoff sim corners/model_function.toml model_function`` on
+commit d002ff3) from its parameters at full precision, against the
+five-digit values that the sweeps start from. In mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 17 17 16
+
+   * - Parameter
+     - Range
+     - At the smallest
+     - At the largest
+     - Largest move
+   * - integrator 1 OTA gain, dB
+     - 58.678 to 67.275
+     - 4.92595
+     - 4.92649
+     - 0.00054
+   * - integrator 1 crossover, MHz
+     - 13.978 to 21.95
+     - 4.92625
+     - 4.92649
+     - 0.00024
+   * - integrator 1 swing, V
+     - 0.53065 to 0.64914
+     - 4.92649
+     - 4.92649
+     - 0.00000
+   * - integrator 2 OTA gain, dB
+     - 46.806 to 49.053
+     - 4.92598
+     - 4.92608
+     - 0.00051
+   * - integrator 2 crossover, MHz
+     - 20.434 to 34.496
+     - 4.92649
+     - 4.92649
+     - 0.00000
+   * - integrator 2 swing, V
+     - 0.47337 to 0.52687
+     - 4.92649
+     - 4.92649
+     - 0.00000
+   * - CCIA clip, V
+     - 1.012 to 1.0476
+     - 4.92649
+     - 4.92649
+     - 0.00000
+   * - quantizer offset, mV
+     - -0.05 to 0.05
+     - 4.92571
+     - 4.92625
+     - 0.00078
+   * - quantizer delay, ns
+     - 1.1246 to 3.1826
+     - 4.92639
+     - 4.92635
+     - 0.00013
+   * - offset DAC span, mV
+     - 11.265 to 11.272
+     - 4.92649
+     - 4.92649
+     - 0.00000
+
+The search bench's residual reads -0.2531, -0.0211 and +0.2109 mV at -10, 0
+and +10 mV on the typical parameters. With noise seed 20260102 the +10 mV
+point reads +0.1898 mV, so its scatter is one bit of the 80-clock window
+(0.0211 mV). No sweep moves a point by more than that bit, and the nine
+parameters below stay at typical in that bench. In mV, at -10, 0 and +10 mV:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 20 20 16
+
+   * - Parameter
+     - Range
+     - At the smallest
+     - At the largest
+     - Largest move
+   * - integrator 1 OTA gain, dB
+     - 58.678 to 67.275
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0000
+   * - integrator 1 crossover, MHz
+     - 13.978 to 21.95
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0000
+   * - integrator 1 swing, V
+     - 0.53065 to 0.64914
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0000
+   * - integrator 2 OTA gain, dB
+     - 46.806 to 49.053
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / 0.0000 / 0.2109
+     - 0.0211
+   * - integrator 2 crossover, MHz
+     - 20.434 to 34.496
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0000
+   * - integrator 2 swing, V
+     - 0.47337 to 0.52687
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0000
+   * - CCIA clip, V
+     - 1.012 to 1.0476
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0000
+   * - quantizer offset, mV
+     - -0.05 to 0.05
+     - -0.2531 / -0.0422 / 0.2109
+     - -0.2531 / -0.0211 / 0.2109
+     - 0.0211
+   * - quantizer delay, ns
+     - 1.1246 to 3.1826
+     - -0.2531 / -0.0211 / 0.2109
+     - -0.2531 / -0.0211 / 0.2320
+     - 0.0211
+
+The INL bench reads 11.14 ppm on the typical parameters, and 6.24, 11.48,
+12.82 and 10.97 ppm with settles of 250, 300, 350 and 400 clocks, so its
+scatter is 6.58 ppm. The four parameters below stay at typical in that
+bench. The same bench also moved by up to 5.6 ppm over the phase generator's
+timing and integrator 1's state loss, which it nevertheless measures, since
+they fit its characterisation time. In ppm:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 17 17 16
+
+   * - Parameter
+     - Range
+     - At the smallest
+     - At the largest
+     - Largest move
+   * - residual offset, uV
+     - -19.139 to -16.951
+     - 8.10
+     - 7.76
+     - 3.37
+   * - offset DAC span, mV
+     - 11.265 to 11.272
+     - 11.14
+     - 11.14
+     - 0.00
+   * - quantizer offset, mV
+     - -0.05 to 0.05
+     - 11.14
+     - 11.14
+     - 0.00
+   * - quantizer delay, ns
+     - 1.1246 to 3.1826
+     - 11.14
+     - 16.20
+     - 5.06
+
+The folded-noise bench reads 1.0107 and 977.7 nV/rtHz and 81.047 dB on the
+typical parameters, and 1.0062 and 975.7 nV/rtHz and 81.005 dB with a settle
+of 2,500 clocks in place of 2,000, so its scatters are 0.0045 nV/rtHz,
+2.05 nV/rtHz and 0.041 dB. The bench keeps the offset DAC's span at typical
+because it never searches: the code stays 0, so the span multiplies zero
+(the function and INL sweeps of the span read bit for bit alike). Its sweep
+of the residual offset and of the quantizer's offset and delay had not
+finished at this commit, so those three exemptions are still open.
 
 9. Curves
 =========
