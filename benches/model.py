@@ -13,10 +13,11 @@ SETTLE = 2000
 TONE_MV = 9.0
 TONE_NEAR_HZ = 244.0
 
-GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives", "integrator1", "integrator2", "ccia_clip"]
+GROUPS = ["phase", "settling", "front_end", "chop_loss", "residual", "passives", "integrator1", "integrator2",
+          "ccia_clip"]
 
 # typical values, each exempted by its sweep in the datasheet's model section
-TYPICAL = ["residual_offset_uv", "offset_span_mv", "quantizer_offset_mv", "quantizer_delay_ns"]
+TYPICAL = ["offset_span_mv", "quantizer_offset_mv", "quantizer_delay_ns"]
 
 
 def figures(model, settle=SETTLE, **changes):

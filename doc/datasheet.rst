@@ -582,16 +582,16 @@ swing decks dominate at slow_cold (68 and 19 CPU-s). Corners marked
      - Groups
      - Characterisation, CPU-s (typical, slow_cold, fast_hot)
    * - model
-     - phase, settling, front_end, chop_loss, passives, integrator1,
-       integrator2, ccia_clip
-     - not run, 126.8, not run
+     - phase, settling, front_end, chop_loss, residual, passives,
+       integrator1, integrator2, ccia_clip
+     - not run, 126.8 without residual, not run
    * - model_search
      - phase, settling, front_end, chop_loss, offset_span, passives
      - 56.9, 65.2 and 56.1 (at -10, 0 and +10 mV), not run, not run
    * - model_inl
      - phase, settling, front_end, chop_loss, passives, integrator1,
        integrator2, ccia_clip
-     - not run
+     - 68.5, not run, not run
    * - function
      - phase, settling, front_end, chop_loss, residual, passives
      - 50.5 (model_function bench), not run, not run
@@ -934,9 +934,13 @@ typical parameters, and 1.0062 and 975.7 nV/rtHz and 81.005 dB with a settle
 of 2,500 clocks in place of 2,000, so its scatters are 0.0045 nV/rtHz,
 2.05 nV/rtHz and 0.041 dB. The bench keeps the offset DAC's span at typical
 because it never searches: the code stays 0, so the span multiplies zero
-(the function and INL sweeps of the span read bit for bit alike). Its sweep
-of the residual offset and of the quantizer's offset and delay had not
-finished at this commit, so those three exemptions are still open.
+(the function and INL sweeps of the span read bit for bit alike). The
+residual offset failed its sweep: at -19.1 and -16.95 uV the bench read 0.868
+and 0.607 nV/rtHz of folded noise in the RZ phase, 691.8 and 699.6 nV/rtHz
+with the edges in the DAC phase, and 81.000 and 81.024 dB, far outside the
+scatter, so the bench measures it (the residual group, about 13 CPU-s). The
+sweep of the quantizer's offset and delay had not finished, so those two
+exemptions of this bench are still open.
 
 9. Curves
 =========
