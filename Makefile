@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long model_function flow test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long model_function solver_check flow test clean
 
 all: netlists rtl venv layout pex
 
@@ -114,6 +114,15 @@ model_long: all
 # The model's +5 mV reading at typical, its parameters measured there, outside CI
 model_function: all
 	signoff sim corners/model_function.toml model_function --corner typical --out build/model_function
+
+# Adopted solver setting against trtol 1 on the offset samples, the search
+# and a 304-clock function window, outside CI (several CPU-hours)
+solver_check: all
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim corners/solver_check.toml solver_offset --corner $$corner --out build/solver_check/offset_$$corner || exit 1; \
+	  signoff sim corners/solver_check.toml solver_function --corner $$corner --out build/solver_check/function_$$corner || exit 1; \
+	done
+	signoff sim corners/solver_check.toml solver_search --corner typical --out build/solver_check/search_typical
 
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all

@@ -9,11 +9,10 @@
 * does with search off, and the DAC plates sit at vcm.
 
 .include ../spice/integrator1.spice
-* Truncation error is held to trtol=1, which ngspice also sets whenever XSPICE
-* devices are present. At the default of 7 the phase generator's chop output
-* toggled at clock edges in a slow_cold mismatch sample. measure.offset fails
-* a run whose chop edges are not half a chop period apart.
-.options method=trap klu trtol=1
+* ngspice's default trtol of 7, which the phase generator's storage nodes
+* stand (design review, section 2). measure.offset fails a run whose chop
+* edges are not half a chop period apart.
+.options method=trap klu
 
 * ----------------------------------------------------------------------------
 * Segment timing
@@ -50,10 +49,8 @@ rclock clock_source clk 100
 vreset reset_source 0 pwl(0 {vdd} {reset_end + 0.5n} {vdd} {reset_end + 1.5n} 0)
 rreset reset_source reset 100
 
-* rz high while the clock is low and throughout reset. Its edges lag the
-* clock's by 1.5 ns, as the controller's do: edges at the same instant made
-* the phase generator's chop output flip back for td in fast_hot samples.
-vrz rz_source 0 pulse({vdd} 0 {reset_end + 251.5n} 1n 1n 249n 500n)
+* rz high while the clock is low and throughout reset
+vrz rz_source 0 pulse({vdd} 0 {reset_end + 250n} 1n 1n 249n 500n)
 rrz rz_source rz 100
 
 * chop toggles after every fifth falling clock edge once reset is released

@@ -32,6 +32,13 @@ RELEASE_US = 2.0  # the controller leaves reset 2 us after the supply ramp
 CLOCK_S = 500e-9  # the bench's 2 MHz clock
 CHOP_HALF_PERIOD_S = bitstream.CHOP_CLOCKS / 2 * CLOCK_S  # the controller's chop divider
 
+# ngspice drops trtol to 1 beside the controller's d_cosim; xtrtol puts back
+# the default of 7, which the phase generator's 100 fF storage nodes stand
+# (design review, section 2). REFERENCE is what d_cosim forces, for the
+# solver comparison only.
+SOLVER = "method=trap klu xtrtol=7"
+REFERENCE = "method=trap klu"
+
 
 class Run:
     """Traces and figures of one run."""
@@ -78,8 +85,10 @@ class Run:
         return int(levels[4]), sum(int(level) << bit for bit, level in enumerate(levels[:4]))
 
 
-def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=SUPPLY_RAMP_US):
-    folder = Path(os.environ["SIGNOFF_DIR"])
+def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=SUPPLY_RAMP_US, folder=None,
+        solver=SOLVER):
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ["SIGNOFF_VDD"])
     if not CONTROLLER.is_file():
         raise SystemExit(f"{CONTROLLER} is missing: run make rtl")
@@ -92,7 +101,7 @@ def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=SUPPL
         "* whole circuit on transistors",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".options method=trap klu",
+        f".options {solver}",
         f".param vin_mv={vin_mv} offset_mv={offset_mv} search={search} supply_ramp={supply_ramp_us}u",
         f".include {ROOT / 'benches/whole_circuit.cir'}",
         f".save {' '.join(TRACES)} " + " ".join(f"i({name})" for name in SOURCES),

@@ -245,6 +245,27 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    now starts with chopping (commit 395d2fd) and their measurement was
    repeated by hand. The CI run on commit fb6bfb5 gave all 30 a figure.
 
+3.11 Latch states jumping at trtol 7 with 20 fF storage nodes
+   With ngspice's default trtol of 7 (xtrtol=7 beside d_cosim), the whole
+   circuit at typical (120 clocks, CCIA extracted) showed seven chop edges
+   off their half period, and the offset bench glitched in four of five
+   fast_hot mismatch samples (1, 3, 5 and 7; sample 4 clean). Saving the
+   td latch's nodes showed the jump in a quiet part of the RZ phase, with
+   10 ns steps and every clocked node ringing by 10 to 25 mV from step to
+   step, as trapezoidal integration does on stiff nodes. In one 10 ns step
+   hold went from 0 to 0.94 V and chop_late_n from 1.8 to 0.5 V, with
+   fire, clk_late and chop_sync still, and the latch then fell back within
+   15 ns. The solver had taken a solution near the latch's metastable point
+   and its truncation check passed it, because the charge moved on a 20 fF
+   node was small. Fix: the five storage nodes carry a 7 x 7 um MIM (about
+   100 fF) in place of 3 x 3 um. On the same decks the whole circuit ran
+   clean at all three corners, and the offset bench in all ten fast_hot
+   and all ten slow_cold samples that were run by hand (the typical ones
+   were stopped for the solver comparison of the design review, section 2,
+   which runs all 30). Weaker keepers (L 2) were also clean in one
+   whole-circuit run at typical, but were not taken, because the jump
+   needs no disturbance from the keeper.
+
 4. Whole circuit
 ================
 
@@ -295,6 +316,10 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    controller's rz lags the clock by its bridge delay. The bench's rz now
    lags the clock edges by 1.5 ns, and fast_hot samples 1 and 2 show one chop
    edge a half period.
+   With the 100 fF storage nodes of section 3.11 the lag was removed again:
+   all ten fast_hot samples at trtol 7 ran clean with rz switching at the
+   clock's instant, so the flip-back was the latch jump of section 3.11
+   and not a race in the phase generator.
 
 5. Model
 ========

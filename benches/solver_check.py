@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# solver_check.py   adopted solver setting against trtol 1
+# ----------------------------------------------------------------------------
+"""python3 -m benches.solver_check function|search|offset, through corners/solver_check.toml.
+
+Each bench runs the same deck twice at its corner, with the adopted setting
+(whole.SOLVER, or the offset deck as committed) and with trtol 1, in two
+folders side by side, and prints both readings and their difference.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from benches import characterise, whole
+from measure import bitstream, offset
+
+# function deck with a window of 304 clocks (M of 152)
+VIN_MV = 5.0
+SETTLED_US = 27
+TSTOP_US = 179
+SEARCH_OFFSET_MV = 9.0
+SETTINGS = {"adopted": whole.SOLVER, "reference": whole.REFERENCE}
+OFFSET_OPTIONS = re.compile(r"(?im)^\.options\s.*$")
+
+
+def both(job):
+    """job(name, solver) for each setting at once; {name: result}."""
+    with ThreadPoolExecutor(len(SETTINGS)) as pool:
+        futures = {name: pool.submit(job, name, solver) for name, solver in SETTINGS.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def function():
+    ramp = whole.SUPPLY_RAMP_US
+    window = ((SETTLED_US + ramp) * 1e-6, (TSTOP_US + ramp) * 1e-6)
+
+    def job(name, solver):
+        run = whole.run(VIN_MV, 0.0, 0, TSTOP_US + ramp, SETTLED_US + ramp,
+                        folder=Path(os.environ["SIGNOFF_DIR"]) / name, solver=solver)
+        bits = run.bits(*window)
+        return bitstream.millivolts(bitstream.triangular_mean(bits)), run.power_mw(), run.cpu_seconds / run.clocks, bits.size
+
+    found = both(job)
+    for name, (mean, power, cpu, clocks) in found.items():
+        print(f"{name}_mean_mv = {mean:.4f}")
+        print(f"{name}_power_mw = {power:.5f}")
+        print(f"{name}_cpu_s_per_clock = {cpu:.3f}")
+    print(f"window_clocks = {found['adopted'][3]}")
+    print(f"delta_mean_mv = {found['adopted'][0] - found['reference'][0]:.4f}")
+    print(f"delta_power_pct = {100 * (found['adopted'][1] / found['reference'][1] - 1):.3f}")
+    return 0
+
+
+def search():
+    def job(name, solver):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / name
+        ramp = whole.SUPPLY_RAMP_US
+        run = whole.run(0.0, SEARCH_OFFSET_MV, 1, 286 + ramp, 0, ramp, folder=folder, solver=solver)
+        start = run.rise("v(done)") + 5e-6
+        mean = bitstream.millivolts(bitstream.triangular_mean(run.bits(start, start + 40e-6)))
+        return mean, run.code(start), run.cpu_seconds / run.clocks
+
+    found = both(job)
+    for name, (mean, (sign, magnitude), cpu) in found.items():
+        print(f"{name}_residual_mv = {mean:.4f}")
+        print(f"{name}_code = {(-1 if sign else 1) * magnitude}")
+        print(f"{name}_cpu_s_per_clock = {cpu:.3f}")
+    print(f"delta_residual_mv = {found['adopted'][0] - found['reference'][0]:.4f}")
+    print(f"same_code = {int(found['adopted'][1] == found['reference'][1])}")
+    return 0
+
+
+def offset_sample():
+    body = characterise._body(Path(characterise.ROOT) / "benches/offset.sp")
+    adopted = [line for line in body if OFFSET_OPTIONS.match(line)]
+    if len(adopted) != 1:
+        raise SystemExit(f"benches/offset.sp holds {len(adopted)} .options lines, expected 1")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    def job(name, solver):
+        lines = body if name == "adopted" else [".options method=trap klu trtol=1" if OFFSET_OPTIONS.match(line)
+                                                else line for line in body]
+        work = Path(os.environ["SIGNOFF_DIR"]) / name
+        work.mkdir(parents=True, exist_ok=True)
+        deck = ["* offset, solver comparison", f".include {os.environ['SIGNOFF_HEADER']}",
+                f".include {os.environ['SIGNOFF_NETLIST']}", *lines, ".end"]
+        (work / "run.sp").write_text("\n".join(deck) + "\n")
+        with open(work / "ngspice.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        text = (work / "ngspice.log").read_text(errors="replace")
+        trouble = characterise.TROUBLE.search(text)
+        if status or trouble:
+            raise SystemExit(f"ngspice failed in {work}: {trouble[0] if trouble else status}")
+        time, outp, outn, chop, _, _ = bitstream.read_table(work / "offset.txt", 5)
+        offset.check_chop(time, chop, vdd / 2)
+        slopes = [offset.slope(time, outp - outn, chop, vdd / 2, window) for window in (offset.ZERO_S, offset.STEP_S)]
+        return offset.offset_uv(*slopes), usage.ru_utime + usage.ru_stime
+
+    found = both(job)
+    for name, (vos, cpu) in found.items():
+        print(f"{name}_vos_uv = {vos:.3f}")
+        print(f"{name}_cpu_s = {cpu:.1f}")
+    print(f"delta_vos_uv = {found['adopted'][0] - found['reference'][0]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    benches = {"function": function, "search": search, "offset": offset_sample}
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        raise SystemExit(f"usage: python3 -m benches.solver_check {'|'.join(benches)}")
+    sys.exit(benches[sys.argv[1]]())
