@@ -115,9 +115,18 @@ datasheet's plots matplotlib, pinned in `requirements.txt`.
 ## Use
 
 From a fresh clone, the main conversion (+5 mV at the typical corner, whole
-circuit on transistors, printing the reading and the power):
+circuit on transistors, printing the reading and the power, then the
+model's reading at the same corner):
 
     make function
+
+Its 162 clocks of the whole circuit take about 4 minutes of ngspice at
+about 1.3 s a clock, and the model's characterisation about one more (the
+build before it, with the CCIA's layout and extraction, takes a few
+minutes). The model alone, with its parameters measured at the typical
+corner, prints its +5 mV reading in a few minutes:
+
+    make model_function
 
 The tests (unit tests of the measurements, then `signoff run` on each
 configuration in `signoff/`, then the pending list):
@@ -132,8 +141,12 @@ designing. `make layout` draws the CCIA into `build/layout/`, and
 the offset search; both stay out of CI and their results are recorded in
 `doc/design_review.rst`. `make model_long` runs the model's long records
 (the CCIA's chopped-domain DC over 2^20 clocks at fast_hot, a 201-point INL
-sweep and a 2^18-clock spectrum), recorded in the datasheet. `.ci/run` installs what is missing and runs `make test` on a clean
-build.
+sweep and a 2^18-clock spectrum), recorded in the datasheet.
+`make solver_check` runs the 30 offset samples, the search and a
+304-clock function window with the adopted solver setting and with trtol 1,
+side by side (several CPU-hours, outside CI), recorded in
+`doc/design_review.rst`. `.ci/run` installs what is missing and runs
+`make test` on a clean build.
 
 ## Contents
 
