@@ -94,10 +94,11 @@ echo code0_uv = $&code0_uv
 """
 
 
-# The integrator swing benches' sweep, walked outward from zero and stopped
-# one point past the half-gain level on each side. Deep in saturation the
-# operating points cost most (over a minute at slow_cold), and the bench's own
-# interpolation between the same points gives the same figures.
+# The integrator swing benches' sweep, walked outward from zero in 40 mV
+# steps and stopped one point past the half-gain level on each side. Every
+# operating point falls back on gmin or source stepping, so the points cost
+# most; 20 mV steps took 62 CPU-s at slow_cold and moved integrator 1's clip
+# level by 0.2 mV.
 SWING_CONTROL = """.control
 let gain_at = vector(2)
 let level_at = vector(2)
@@ -119,7 +120,7 @@ while side < 2
   let swing_of[side] = -1
   let k = 1
   while k <= {steps}
-    let level = direction * k * 0.02
+    let level = direction * k * 0.04
     alter vinp dc = 0.9 + level / 2
     alter vinn dc = 0.9 - level / 2
     op
@@ -316,7 +317,7 @@ def loop_crossover_mhz(name, circuit, cell, instance, breaks, folder):
 def integrator1(folder):
     """OTA gain and clip level from the swing bench, bandwidth from the loop bench."""
     swing = run_deck("integrator1_swing", _circuit(_body(ROOT / "benches/integrator1_swing.sp"))
-                     + SWING_CONTROL.replace("{steps}", "80").splitlines(), folder)
+                     + SWING_CONTROL.replace("{steps}", "40").splitlines(), folder)
     crossover = loop_crossover_mhz("integrator1_loop", "benches/integrator1_loop.cir", "ota_miller", "xdut.xota",
                                    integrator1_loop.DRIVERS, folder)
     return {"ota1_gain_db": _one(swing, "integrator1_swing", "ota_gain_db"),
@@ -326,7 +327,7 @@ def integrator1(folder):
 
 def integrator2(folder):
     swing = run_deck("integrator2_swing", _circuit(_body(ROOT / "benches/integrator2_swing.sp"))
-                     + SWING_CONTROL.replace("{steps}", "70").splitlines(), folder)
+                     + SWING_CONTROL.replace("{steps}", "35").splitlines(), folder)
     crossover = loop_crossover_mhz("integrator2_loop", "benches/integrator2_loop.cir", "ota_folded", "xdut.xota",
                                    integrator2_loop.DRIVERS, folder)
     return {"ota2_gain_db": _one(swing, "integrator2_swing", "ota_gain_db"),

@@ -14,10 +14,10 @@ TONE_MV = 9.0
 TONE_NEAR_HZ = 244.0
 
 GROUPS = ["phase", "settling", "front_end", "chop_loss", "residual", "passives", "integrator1", "integrator2",
-          "ccia_clip"]
+          "ccia_clip", "quantizer_delay", "quantizer_offset"]
 
 # typical values, each exempted by its sweep in the datasheet's model section
-TYPICAL = ["offset_span_mv", "quantizer_offset_mv", "quantizer_delay_ns"]
+TYPICAL = ["offset_span_mv"]
 
 
 def figures(model, settle=SETTLE, **changes):

@@ -9,10 +9,12 @@
 * does with search off, and the DAC plates sit at vcm.
 
 .include ../spice/integrator1.spice
-* ngspice's default trtol of 7, which the phase generator's storage nodes
-* stand (design review, section 2). measure.offset fails a run whose chop
-* edges are not half a chop period apart.
-.options method=trap klu
+* Truncation error at trtol=3: at ngspice's default of 7 the offsets of two
+* fast_hot samples moved by 3.6 and 5.0 uV from their trtol=1 values, at 3
+* they stay within 1.6 uV for half the CPU time of trtol=1 (design review,
+* section 2). measure.offset fails a run whose chop edges are not half a
+* chop period apart.
+.options method=trap klu trtol=3
 
 * ----------------------------------------------------------------------------
 * Segment timing

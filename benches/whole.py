@@ -32,11 +32,12 @@ RELEASE_US = 2.0  # the controller leaves reset 2 us after the supply ramp
 CLOCK_S = 500e-9  # the bench's 2 MHz clock
 CHOP_HALF_PERIOD_S = bitstream.CHOP_CLOCKS / 2 * CLOCK_S  # the controller's chop divider
 
-# ngspice drops trtol to 1 beside the controller's d_cosim; xtrtol puts back
-# the default of 7, which the phase generator's 100 fF storage nodes stand
-# (design review, section 2). REFERENCE is what d_cosim forces, for the
-# solver comparison only.
-SOLVER = "method=trap klu xtrtol=7"
+# ngspice drops trtol to 1 beside the controller's d_cosim; xtrtol sets it.
+# At 2 the readings stay within 0.02 mV of trtol 1 at 2.4 times its speed,
+# and the phase generator's 100 fF storage nodes keep their states; at 7 the
+# +5 mV reading moved by 0.035 mV (design review, section 2). REFERENCE is
+# what d_cosim forces, for the solver comparison only.
+SOLVER = "method=trap klu xtrtol=2"
 REFERENCE = "method=trap klu"
 
 

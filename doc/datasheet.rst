@@ -939,8 +939,39 @@ residual offset failed its sweep: at -19.1 and -16.95 uV the bench read 0.868
 and 0.607 nV/rtHz of folded noise in the RZ phase, 691.8 and 699.6 nV/rtHz
 with the edges in the DAC phase, and 81.000 and 81.024 dB, far outside the
 scatter, so the bench measures it (the residual group, about 13 CPU-s). The
-sweep of the quantizer's offset and delay had not finished, so those two
-exemptions of this bench are still open.
+quantizer's offset and delay failed theirs too, so the bench measures both
+(quantizer_delay and quantizer_offset groups, about 20 CPU-s). In nV/rtHz,
+nV/rtHz and dB (``scripts/model_sweep.py model``, on the same typical
+parameters):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 20 20 16
+
+   * - Parameter
+     - Range
+     - At the smallest
+     - At the largest
+     - Largest move
+   * - residual offset, uV
+     - -19.139 to -16.951
+     - 0.868 / 691.8 / 81.000
+     - 0.607 / 699.6 / 81.024
+     - 0.404 / 286 / 0.047
+   * - quantizer offset, mV
+     - -0.05 to 0.05
+     - 1.004 / 621.2 / 80.837
+     - 1.100 / 740.7 / 81.107
+     - 0.089 / 357 / 0.209
+   * - quantizer delay, ns
+     - 1.1246 to 3.1826
+     - 0.983 / 745.2 / 80.760
+     - 1.324 / 488.5 / 81.597
+     - 0.314 / 489 / 0.550
+
+The folded noise of the shaped bitstream near fchop depends on these small
+asymmetries, so the figures move although they stay far inside their rows
+(design failures, section 5.4).
 
 9. Curves
 =========

@@ -359,3 +359,20 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    as far as these runs show. The time constant is now measured at each corner
    from the low corner of the CCIA's gain with the choppers static (0.27 s
    at typical), and qnoise_rz reads 0.90 nV/rtHz there.
+
+5.4 Folded-noise figures moved by parameters kept at typical
+   The model bench first kept the residual offset and the quantizer's
+   offset and delay at their typical values. Swept over their measured
+   ranges across the three corners on the typical parameters (model runs in
+   Icarus on the parameters of the model_parameters runs), the residual
+   offset (-19.1 to -17.0 uV) moved qnoise_rz from 1.011 to 0.868 and
+   0.607 nV/rtHz, the quantizer delay (1.12 to 3.18 ns) to 0.983 and 1.324,
+   and the quantizer offset (-0.05 to +0.05 mV) to 1.004 and 1.100, against
+   a scatter of 0.0045 nV/rtHz between two starts. qnoise_dac moved from 978
+   to between 488 and 745 nV/rtHz. The shaped-noise pattern near fchop, which
+   the chopper folds, depends on these small asymmetries, so the figure moves
+   with them although it stays far inside its row. The model bench now
+   measures all three at its corner, and its characterisation grew to
+   150.6 CPU-s at slow_cold (under load), of which 62 s were the integrator
+   1 swing walk in 20 mV steps. Walking in 40 mV steps halves that cost and
+   moves the clip level by 0.2 mV.
