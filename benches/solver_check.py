@@ -23,6 +23,11 @@ VIN_MV = 5.0
 SETTLED_US = 27
 TSTOP_US = 179
 SEARCH_OFFSET_MV = 9.0
+
+# The search bench's 40 us residual window reads in steps of 0.0105 mV, so
+# the comparison also takes 120 us (M of 120, steps of 0.0012 mV).
+SEARCH_TSTOP_US = 366
+SEARCH_WINDOW_US = 120
 SETTINGS = {"adopted": whole.SOLVER, "reference": whole.REFERENCE}
 OFFSET_OPTIONS = re.compile(r"(?im)^\.options\s.*$")
 
@@ -59,14 +64,16 @@ def search():
     def job(name, solver):
         folder = Path(os.environ["SIGNOFF_DIR"]) / name
         ramp = whole.SUPPLY_RAMP_US
-        run = whole.run(0.0, SEARCH_OFFSET_MV, 1, 286 + ramp, 0, ramp, folder=folder, solver=solver)
+        run = whole.run(0.0, SEARCH_OFFSET_MV, 1, SEARCH_TSTOP_US + ramp, 0, ramp, folder=folder, solver=solver)
         start = run.rise("v(done)") + 5e-6
-        mean = bitstream.millivolts(bitstream.triangular_mean(run.bits(start, start + 40e-6)))
-        return mean, run.code(start), run.cpu_seconds / run.clocks
+        bench = bitstream.millivolts(bitstream.triangular_mean(run.bits(start, start + 40e-6)))
+        long = bitstream.millivolts(bitstream.triangular_mean(run.bits(start, start + SEARCH_WINDOW_US * 1e-6)))
+        return long, run.code(start), run.cpu_seconds / run.clocks, bench
 
     found = both(job)
-    for name, (mean, (sign, magnitude), cpu) in found.items():
+    for name, (mean, (sign, magnitude), cpu, bench) in found.items():
         print(f"{name}_residual_mv = {mean:.4f}")
+        print(f"{name}_bench_window_residual_mv = {bench:.4f}")
         print(f"{name}_code = {(-1 if sign else 1) * magnitude}")
         print(f"{name}_cpu_s_per_clock = {cpu:.3f}")
     print(f"delta_residual_mv = {found['adopted'][0] - found['reference'][0]:.4f}")
