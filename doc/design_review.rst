@@ -484,8 +484,9 @@ CCIA's pseudo-resistor wells and reset-tee deep n-wells moved to the follower
 outputs after this run (commit ef5becb), and its loop and offset DAC benches
 were run again at the three locked corners only. The phase
 generator's bench was run again at the three crossings after its latch
-storage nodes gained 20 fF each (design failures, section 3.10), on its
-schematic at commit 3f9ac9a, and the table holds those figures.
+storage nodes grew to 100 fF each (design failures, section 3.11), on its
+schematic at commit 8a93ae8, and the table holds those figures; the RZ gap
+grew by 1.4 to 3.1 ns and the DAC gap shrank by as much.
 
 .. list-table::
    :header-rows: 1
@@ -621,41 +622,41 @@ schematic at commit 3f9ac9a, and the table holds those figures.
    * - phase_generator
      - phase_gap_rz
      - at least 85, at most 150 ns
-     - 123.3
-     - 127.6
-     - 124.8
+     - 124.7
+     - 130.7
+     - 126.2
      - 
      - 
    * - phase_generator
      - phase_gap_dac
      - at least 100 ns
-     - 120.9
-     - 117.1
-     - 115.7
+     - 119.5
+     - 114.1
+     - 114.4
      - 
      - 
    * - phase_generator
      - phase_te
      - at least 20, at most 40 ns
-     - 22.43
-     - 24.33
-     - 37.3
+     - 22.52
+     - 24.24
+     - 37.46
      - 
      - 
    * - phase_generator
      - phase_dac_width
      - at least 247.5, at most 252.5 ns
-     - 249.8
-     - 249.8
-     - 249.8
+     - 249.6
+     - 249.9
+     - 249.7
      - 
      - 
    * - phase_generator
      - phase_nonoverlap
      - at least 5, at most 10 ns
-     - 5.952
-     - 5.438
-     - 9.683
+     - 6.018
+     - 5.46
+     - 9.671
      - 
      - 
    * - offset_dac
