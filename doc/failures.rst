@@ -258,12 +258,15 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    15 ns. The solver had taken a solution near the latch's metastable point
    and its truncation check passed it, because the charge moved on a 20 fF
    node was small. Fix: the five storage nodes carry a 7 x 7 um MIM (about
-   100 fF) in place of 3 x 3 um. On the same decks the whole circuit ran
-   clean at all three corners, and the offset bench in all ten fast_hot
-   and all ten slow_cold samples that were run by hand (the typical ones
-   were stopped for the solver comparison of the design review, section 2,
-   which runs all 30). Weaker keepers (L 2) were also clean in one
-   whole-circuit run at typical, but were not taken, because the jump
+   100 fF) in place of 3 x 3 um. On the same decks at trtol 7 the whole
+   circuit ran with clean chop edges at all three corners (120 clocks
+   each), and so did the offset bench in all ten fast_hot and all ten
+   slow_cold samples run by hand (the typical ones were stopped for the
+   solver comparison of the design review, section 2, which runs all 30).
+   The slow_cold offsets themselves were far off at trtol 7 (+37 to -49 uV,
+   and sample 6 read its calibration step the wrong way), which is why the
+   offset bench runs at trtol 3. Weaker keepers (L 2) were also clean in
+   one whole-circuit run at typical, but were not taken, because the jump
    needs no disturbance from the keeper.
 
 4. Whole circuit
