@@ -291,48 +291,30 @@ def loop_crossover_mhz(name, circuit, cell, instance, breaks, folder):
     work = folder / name
     work.mkdir(parents=True, exist_ok=True)
     try:
-        broken = loopgain.break_nets(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), cell, breaks)
-    except loopgain.LoopError as error:
-        raise CharacteriseError(f"{name}: {error}") from None
-    (work / "cells_broken.spice").write_text(broken)
-    deck = [f"* {name}, model characterisation",
-            f".include {os.environ['SIGNOFF_HEADER']}",
-            ".include cells_broken.spice",
-            f".include {ROOT / circuit}",
-            *loop._control(instance, list(breaks)), ".end"]
-    (work / "run.sp").write_text("\n".join(deck) + "\n")
-    with open(work / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
-    text = (work / "ngspice.log").read_text(errors="replace")
-    trouble = TROUBLE.search(text)
-    if done.returncode or trouble:
-        raise CharacteriseError(f"ngspice failed in {work}: {trouble[0] if trouble else done.returncode}")
-    try:
+        loop.simulate(work, ROOT / circuit, cell, instance, breaks, f"{name}, model characterisation")
         frequency, ratio = loop.ratios(work)["dm"]
         return loopgain.margin(frequency, ratio)[1] / 1e6
     except loopgain.LoopError as error:
         raise CharacteriseError(f"{name}: {error}") from None
 
 
-def integrator1(folder):
+def _integrator(folder, number, steps, cell, drivers):
     """OTA gain and clip level from the swing bench, bandwidth from the loop bench."""
-    swing = run_deck("integrator1_swing", _circuit(_body(ROOT / "benches/integrator1_swing.sp"))
-                     + SWING_CONTROL.replace("{steps}", "40").splitlines(), folder)
-    crossover = loop_crossover_mhz("integrator1_loop", "benches/integrator1_loop.cir", "ota_miller", "xdut.xota",
-                                   integrator1_loop.DRIVERS, folder)
-    return {"ota1_gain_db": _one(swing, "integrator1_swing", "ota_gain_db"),
-            "ota1_ugf_mhz": crossover,
-            "int1_swing_v": _one(swing, "integrator1_swing", "swing_v")}
+    name = f"integrator{number}"
+    swing = run_deck(f"{name}_swing", _circuit(_body(ROOT / f"benches/{name}_swing.sp"))
+                     + SWING_CONTROL.replace("{steps}", str(steps)).splitlines(), folder)
+    crossover = loop_crossover_mhz(f"{name}_loop", f"benches/{name}_loop.cir", cell, "xdut.xota", drivers, folder)
+    return {f"ota{number}_gain_db": _one(swing, f"{name}_swing", "ota_gain_db"),
+            f"ota{number}_ugf_mhz": crossover,
+            f"int{number}_swing_v": _one(swing, f"{name}_swing", "swing_v")}
+
+
+def integrator1(folder):
+    return _integrator(folder, 1, 40, "ota_miller", integrator1_loop.DRIVERS)
 
 
 def integrator2(folder):
-    swing = run_deck("integrator2_swing", _circuit(_body(ROOT / "benches/integrator2_swing.sp"))
-                     + SWING_CONTROL.replace("{steps}", "35").splitlines(), folder)
-    crossover = loop_crossover_mhz("integrator2_loop", "benches/integrator2_loop.cir", "ota_folded", "xdut.xota",
-                                   integrator2_loop.DRIVERS, folder)
-    return {"ota2_gain_db": _one(swing, "integrator2_swing", "ota_gain_db"),
-            "ota2_ugf_mhz": crossover,
-            "int2_swing_v": _one(swing, "integrator2_swing", "swing_v")}
+    return _integrator(folder, 2, 35, "ota_folded", integrator2_loop.DRIVERS)
 
 
 def ccia_clip(folder):

@@ -75,19 +75,17 @@ def ratios(folder):
     return found
 
 
-def main(circuit, cell, instance, breaks):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    root = Path.cwd()
+def simulate(folder, circuit, cell, instance, breaks, title):
+    """Writes the split netlist and the four AC runs into folder and runs them."""
     nets = list(breaks)
     if len(nets) != 2:
-        raise SystemExit("a loop bench breaks exactly two nets, positive then negative")
-
+        raise loopgain.LoopError("a loop bench breaks exactly two nets, positive then negative")
     netlist = loopgain.break_nets(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), cell, breaks)
     (folder / "cells_broken.spice").write_text(netlist)
-    deck = [f"* {cell} loop gain, Tian's method",
+    deck = [f"* {title}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             ".include cells_broken.spice",
-            f".include {root / circuit}",
+            f".include {Path(circuit).resolve()}",
             *_control(instance, nets), ".end"]
     (folder / "loop.sp").write_text("\n".join(deck) + "\n")
     with open(folder / "ngspice.log", "w") as log:
@@ -95,7 +93,15 @@ def main(circuit, cell, instance, breaks):
     text = (folder / "ngspice.log").read_text(errors="replace")
     trouble = re.search(r"(?im)^.*(error|aborted|timestep too small|singular matrix).*$", text)
     if done.returncode or trouble:
-        raise SystemExit(f"ngspice failed in {folder}: {trouble[0] if trouble else done.returncode}")
+        raise loopgain.LoopError(f"ngspice failed in {folder}: {trouble[0] if trouble else done.returncode}")
+
+
+def main(circuit, cell, instance, breaks):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    try:
+        simulate(folder, circuit, cell, instance, breaks, f"{cell} loop gain, Tian's method")
+    except loopgain.LoopError as error:
+        raise SystemExit(str(error)) from None
 
     for mode, (frequency, ratio) in ratios(folder).items():
         degrees, crossing = loopgain.margin(frequency, ratio)
