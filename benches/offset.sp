@@ -9,12 +9,12 @@
 * does with search off, and the DAC plates sit at vcm.
 
 .include ../spice/integrator1.spice
-* Truncation error at trtol=3: at ngspice's default of 7 the offsets of two
-* fast_hot samples moved by 3.6 and 5.0 uV from their trtol=1 values, at 3
-* they stay within 1.6 uV for half the CPU time of trtol=1 (design review,
+* Truncation error held to trtol=1. The CCIA's chopped-domain DC is what the
+* reset release leaves on its slow pseudo-resistor path, and at trtol=3 it
+* read 28.7 mV in place of 10.2 mV in slow_cold sample 5 (design review,
 * section 2). measure.offset fails a run whose chop edges are not half a
 * chop period apart.
-.options method=trap klu trtol=3
+.options method=trap klu trtol=1
 
 * ----------------------------------------------------------------------------
 * Segment timing

@@ -4,7 +4,7 @@
 """python3 -m benches.solver_check function|search|offset, through corners/solver_check.toml.
 
 Each bench runs the same deck twice at its corner, with the adopted setting
-(whole.SOLVER, or the offset deck as committed) and with trtol 1, in two
+(whole.SOLVER, or the offset deck's candidate) and with trtol 1, in two
 folders side by side, and prints both readings and their difference.
 """
 
@@ -30,6 +30,11 @@ SEARCH_TSTOP_US = 366
 SEARCH_WINDOW_US = 120
 SETTINGS = {"adopted": whole.SOLVER, "reference": whole.REFERENCE}
 OFFSET_OPTIONS = re.compile(r"(?im)^\.options\s.*$")
+
+# The offset bench runs at trtol=1; its comparison keeps the candidate that
+# was judged and rejected (design review, section 2).
+OFFSET_CANDIDATE = ".options method=trap klu trtol=3"
+OFFSET_REFERENCE = ".options method=trap klu trtol=1"
 
 
 def both(job):
@@ -83,14 +88,14 @@ def search():
 
 def offset_sample():
     body = characterise._body(Path(characterise.ROOT) / "benches/offset.sp")
-    adopted = [line for line in body if OFFSET_OPTIONS.match(line)]
-    if len(adopted) != 1:
-        raise SystemExit(f"benches/offset.sp holds {len(adopted)} .options lines, expected 1")
+    found = [line for line in body if OFFSET_OPTIONS.match(line)]
+    if len(found) != 1:
+        raise SystemExit(f"benches/offset.sp holds {len(found)} .options lines, expected 1")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    options = {"adopted": OFFSET_CANDIDATE, "reference": OFFSET_REFERENCE}
 
     def job(name, solver):
-        lines = body if name == "adopted" else [".options method=trap klu trtol=1" if OFFSET_OPTIONS.match(line)
-                                                else line for line in body]
+        lines = [options[name] if OFFSET_OPTIONS.match(line) else line for line in body]
         work = Path(os.environ["SIGNOFF_DIR"]) / name
         work.mkdir(parents=True, exist_ok=True)
         deck = ["* offset, solver comparison", f".include {os.environ['SIGNOFF_HEADER']}",
@@ -103,16 +108,21 @@ def offset_sample():
         trouble = characterise.TROUBLE.search(text)
         if status or trouble:
             raise SystemExit(f"ngspice failed in {work}: {trouble[0] if trouble else status}")
-        time, outp, outn, chop, _, _ = bitstream.read_table(work / "offset.txt", 5)
+        time, outp, outn, chop, oap, oan = bitstream.read_table(work / "offset.txt", 5)
         offset.check_chop(time, chop, vdd / 2)
         slopes = [offset.slope(time, outp - outn, chop, vdd / 2, window) for window in (offset.ZERO_S, offset.STEP_S)]
-        return offset.offset_uv(*slopes), usage.ru_utime + usage.ru_stime
+        edges = bitstream.crossings(time, chop, vdd / 2, falling=False)
+        dc, _ = offset.period_average(time, oap - oan, edges[(edges > offset.ZERO_S[0]) & (edges < offset.ZERO_S[1])],
+                                      0, offset.PERIODS)
+        return offset.offset_uv(*slopes), dc * 1e3, usage.ru_utime + usage.ru_stime
 
     found = both(job)
-    for name, (vos, cpu) in found.items():
+    for name, (vos, dc, cpu) in found.items():
         print(f"{name}_vos_uv = {vos:.3f}")
+        print(f"{name}_ccia_dc_mv = {dc:.4f}")
         print(f"{name}_cpu_s = {cpu:.1f}")
     print(f"delta_vos_uv = {found['adopted'][0] - found['reference'][0]:.3f}")
+    print(f"delta_ccia_dc_mv = {found['adopted'][1] - found['reference'][1]:.4f}")
     return 0
 
 

@@ -1020,7 +1020,7 @@ with trapezoidal integration and KLU, and costs 2.12, 1.88 and 1.83 s of
 ngspice a clock at typical, slow_cold and fast_hot (360-clock function decks
 of the solver comparison, with up to twenty other runs on eight cores),
 against 5.2 to 5.4 s at the trtol of 1 that ngspice sets beside d_cosim.
-The offset bench runs at trtol=3 in 49 to 80 CPU-s a mismatch sample. The
+The offset bench runs at trtol=1 in 85 to 123 CPU-s a mismatch sample. The
 solver setting and its comparison with trtol 1 are in the design review,
 section 2. The model runs 2^16 clocks in 35 to 42 s of Icarus, and the
 model bench characterises a corner in about 92 CPU-s at slow_cold, its

@@ -259,9 +259,9 @@ its reason.
      - The phase generator's storage nodes carry 100 fF (design failures,
        section 3.11), so the latches keep their states at a looser
        tolerance. The whole circuit runs at xtrtol=2 (1.8 to 2.1 s a clock
-       under load, against 5.2 to 5.4 s at trtol 1) and the offset bench at
-       trtol=3; at 7 both moved their readings beyond the comparison's
-       bounds (section 2).
+       under load, against 5.2 to 5.4 s at trtol 1). The offset bench stays
+       at trtol=1, which it can afford; at 3 one sample's CCIA DC moved by
+       18 mV (section 2).
      - ``cpu_s_per_clock`` of the function bench and the wall time and
        CPU-minutes that ``.ci/run`` prints.
    * - 20
@@ -282,7 +282,7 @@ its reason.
 ==============================
 
 The whole-circuit benches run with trapezoidal integration, KLU and
-``xtrtol=2`` (whole.SOLVER), and the offset bench with ``trtol=3``. ngspice
+``xtrtol=2`` (whole.SOLVER), and the offset bench with ``trtol=1``. ngspice
 sets trtol to 1 beside the controller's d_cosim unless xtrtol is given, and
 at 1 the whole circuit cost 5.2 to 5.4 s of ngspice a clock, so the 574-clock
 search set the CI's wall time. Every setting was first run on the circuit as
@@ -375,11 +375,16 @@ the table had clean chop edges.
      - 0.98084, 0.64111, 1.47201 mW
      - +0.009, +0.005, +0.012%
      - 0.5%
-   * - search, typical
-     - code -12, -0.0422 mV
-     - code -12, -0.0211 mV
-     - same code, +0.0211 mV
+   * - search, typical, 120 us window
+     - code -12, -0.0469 mV
+     - code -12, -0.0375 mV
+     - same code, +0.0094 mV
      - same code, 0.02 mV
+   * - search, typical, the bench's 40 us window
+     - -0.0422 mV
+     - -0.0211 mV
+     - +0.0211 mV
+     - reads in steps of 0.0105 mV
 
 At xtrtol=7 the same comparison read +0.0345, -0.0180 and +0.0060 mV on
 the function decks (typical, slow_cold, fast_hot), with the power within
@@ -387,16 +392,32 @@ the function decks (typical, slow_cold, fast_hot), with the power within
 -0.0211 mV, one bit of its 80-clock window from trtol 1's -0.0422 mV. At
 xtrtol=3 the typical function deck read 4.9035 mV (-0.0180 mV).
 
+The search bench's own residual window (40 us, M of 40) reads in steps of
+0.0105 mV, so one moved bit already reaches the 0.02 mV bound: at both
+xtrtol=7 and xtrtol=2 it read -0.0211 mV against -0.0422 mV at trtol 1,
+with the same code. ``make solver_check`` therefore runs the search 80 us
+longer and also reads a 120 us window (M of 120, steps of 0.0012 mV), on
+which the table judges it.
+
 The offset bench was judged on its 30 mismatch samples at their seeds. At
 trtol 7 the fast_hot samples moved by -4.98 to +3.60 uV from their trtol 1
 offsets, two of ten beyond 3 uV, and slow_cold samples run by hand at trtol
 7 (with the rz lag still in the deck) read +37 to -49 uV against -14 to -28 uV
-at trtol 1. Four trial settings on the four fast_hot samples furthest off
-(3, 7, 8 and 10) stayed within 3 uV: trtol 2 (0.36 uV), trtol 3 (1.61 uV),
-chgtol=1e-16 (1.31 uV) and Gear (2.10 uV); trtol 3 was the cheapest. At
-trtol 3 every sample had clean chop edges, and the table gives the spread of
-the differences. The offset runs cost 49 to 80 CPU-s a sample at trtol 3
-against 85 to 123 s at trtol 1.
+at trtol 1, and sample 6 read its calibration step the wrong way. Four trial
+settings on the four fast_hot samples furthest off (3, 7, 8 and 10) stayed
+within 3 uV: trtol 2 (0.36 uV), trtol 3 (1.61 uV), chgtol=1e-16 (1.31 uV)
+and Gear (2.10 uV). At trtol 3 every one of the 30 samples had clean chop
+edges and an offset within 1.8 uV of trtol 1, as the table gives, for 49 to
+80 CPU-s a sample against 85 to 123 s. It was adopted, and the CI run on
+commit 0f3cc66 then failed the ccia_dc row: slow_cold sample 5 read
+28.67 mV against 10.18 mV at trtol 1 in the same deck, while the other 29
+samples stayed within 0.8 mV. The comparison had judged the offset alone.
+The chopped-domain DC is what the reset release leaves on the CCIA's
+pseudo-resistor path (319 ms at slow_cold), so it keeps any error made
+at that edge. The offset bench went back to trtol 1, which costs about
+25 CPU-minutes more in CI and no wall time, since the search is longer;
+``make solver_check`` now also compares the CCIA's DC of every sample, and
+keeps trtol 3 as its offset candidate, so it repeats this rejection.
 
 .. list-table::
    :header-rows: 1
@@ -405,19 +426,19 @@ against 85 to 123 s at trtol 1.
    * - Corner
      - trtol 1 offsets, uV
      - trtol 3 minus trtol 1, uV
-     - Largest difference, uV
+     - CCIA DC, trtol 3 minus trtol 1, mV
    * - typical
      - -24.36 to -16.33
      - -1.27 to +1.78
-     - 1.78 (sample 10)
+     - -0.80 to +0.10
    * - slow_cold
      - -27.79 to -14.18
      - -0.73 to +2.26
-     - 2.26 (sample 5)
+     - -0.18 to +18.49 (sample 5)
    * - fast_hot
      - -31.46 to -9.37
      - -0.82 to +1.61
-     - 1.61 (sample 10)
+     - -0.05 to +0.04
 
 CI time
 -------

@@ -264,8 +264,8 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    slow_cold samples run by hand (the typical ones were stopped for the
    solver comparison of the design review, section 2, which runs all 30).
    The slow_cold offsets themselves were far off at trtol 7 (+37 to -49 uV,
-   and sample 6 read its calibration step the wrong way), which is why the
-   offset bench runs at trtol 3. Weaker keepers (L 2) were also clean in
+   and sample 6 read its calibration step the wrong way), so the offset
+   bench stays at a tighter tolerance (section 4.7). Weaker keepers (L 2) were also clean in
    one whole-circuit run at typical, but were not taken, because the jump
    needs no disturbance from the keeper.
 
@@ -323,6 +323,18 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    all ten fast_hot samples at trtol 7 ran clean with rz switching at the
    clock's instant, so the flip-back was the latch jump of section 3.11
    and not a race in the phase generator.
+
+4.7 CCIA DC of 28.7 mV at trtol 3 in the offset bench
+   With the offset bench at trtol 3, which had kept every offset within
+   1.8 uV of trtol 1 over the 30 mismatch samples, the CI run on commit
+   0f3cc66 failed the ccia_dc row: slow_cold sample 5 read 28.67 mV against
+   10.18 mV at trtol 1 on the same deck, and the other 29 samples stayed
+   within 0.8 mV. The CCIA's chopped-domain DC is set by the charge that the
+   reset release leaves on its pseudo-resistor path, whose time constant is
+   319 ms at slow_cold, so an error made at that one edge stays for the
+   whole run, while the offset, read from ramp slopes, does not see it. The
+   offset bench is back at trtol 1, and the solver comparison now also
+   judges the CCIA's DC of every sample.
 
 5. Model
 ========
