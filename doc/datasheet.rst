@@ -196,7 +196,7 @@ the choppers held static, since ngspice has no periodic noise analysis.
 
 .. rows: begin
 
-The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit 97aacd2 with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
+The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit 942f43c with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -211,31 +211,31 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - Simulated on
    * - residual_transistors
      - -0.5 to 0.5 mV
-     - -0.0422
-     - -0.0422
-     - -0.0422
-     - -0.0422 mV (at least -0.5, at most 0.5) at typical (met)
+     - -0.0211
+     - -0.0211
+     - -0.0211
+     - -0.0211 mV (at least -0.5, at most 0.5) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - function_typical
      - 4.75 to 5.25 mV
-     - 4.955
-     - 4.955
-     - 4.955
-     - 4.9545 mV (at least 4.75, at most 5.25) at typical (met)
+     - 4.914
+     - 4.914
+     - 4.914
+     - 4.914 mV (at least 4.75, at most 5.25) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - function
      - 4.75 to 5.25 mV
      - 4.914
-     - 4.955
-     - 4.955
-     - 4.914 mV (at least 4.75, at most 5.25) at slow_cold (met)
+     - 4.914
+     - 4.941
+     - 4.914 mV (at least 4.75, at most 5.25) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - power
      - at most 2.5 mW
-     - 0.98
-     - 0.98
-     - 0.98
-     - 0.98 mW (at most 2.5) at typical (met)
+     - 0.9808
+     - 0.9808
+     - 0.9808
+     - 0.9808 mW (at most 2.5) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - noise_density
      - at most 30 nV/rtHz
@@ -246,17 +246,17 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, CCIA extracted, other blocks schematic
    * - offset
      - -100 to 100 uV
-     - -41.3
-     - -29.46 to -10.57
-     - 0.2292
-     - -41.30177 uV (at least -100, at most 100) at fast_hot, 3sigma of 10 samples (met)
+     - -41.57
+     - -27.68 to -11.84
+     - 0.2352
+     - -41.56862 uV (at least -100, at most 100) at fast_hot, 3sigma of 10 samples (met)
      - transistors, CCIA extracted, other blocks schematic
    * - residual_model
      - -0.5 to 0.5 mV
-     - -0.2742
-     - -0.2531 to 0.1898
-     - 0.2109
-     - -0.2742 mV (at least -0.5, at most 0.5) at slow_cold bridge_offset_mv=-10 (met)
+     - -0.2531
+     - -0.2531 to 0.2109
+     - 0.232
+     - -0.2531 mV (at least -0.5, at most 0.5) at typical bridge_offset_mv=-10 (met)
      - model
    * - offset_span
      - at least 10.5 mV
@@ -267,37 +267,37 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, CCIA extracted, other blocks schematic
    * - qnoise_rz
      - at most 9.48 nV/rtHz
-     - 0.9038
-     - 0.9038
-     - 2.434
-     - 2.4345 nV/rtHz (at most 9.48) at fast_hot (met)
+     - 0.6588
+     - 0.6588
+     - 2.043
+     - 2.0429 nV/rtHz (at most 9.48) at fast_hot (met)
      - model
    * - qnoise_dac_phase
      - printed only
-     - 672.4
-     - 672.4
-     - 824.4
+     - 618.4
+     - 966.5
+     - 966.5
      - stretch, printed
      - model
    * - sndr
      - at least 72 dB
-     - 81.1
-     - 81.86
-     - 81.86
-     - 81.098 dB (at least 72) at fast_hot (met)
+     - 80.91
+     - 81.03
+     - 81.18
+     - 80.906 dB (at least 72) at fast_hot (met)
      - model
    * - agreement
      - -1 to 1 % FS
-     - -0.2842
-     - -0.2842
-     - 0.2255
-     - -0.2842 % FS (at least -1, at most 1) at typical (met)
+     - -0.2089
+     - 0.0996
+     - 0.0996
+     - -0.2089 % FS (at least -1, at most 1) at slow_cold (met)
      - model against transistors, CCIA extracted, other blocks schematic
    * - inl
      - at most 50 ppm FS
-     - 11.48
-     - 14.34
-     - 14.34
+     - 11.14
+     - 11.14
+     - 14.18
      - stretch, printed
      - model
    * - ccia_pm
@@ -393,38 +393,38 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - logic
    * - phase_gap_rz
      - 85 to 150 ns
-     - 121.8
-     - 123.1 to 123.3
-     - 126.5
-     - 126.46 ns (at least 85, at most 150) at slow_cold (met)
+     - 122.9
+     - 125 to 125.1
+     - 130.3
+     - 130.294 ns (at least 85, at most 150) at slow_cold (met)
      - transistors, schematic
    * - phase_gap_dac
      - at least 100 ns
-     - 115.7
-     - 120.3 to 120.5
-     - 122.5
-     - 115.71 ns (at least 100) at slow_cold (met)
+     - 111.7
+     - 118.5 to 118.6
+     - 121.5
+     - 111.677 ns (at least 100) at slow_cold (met)
      - transistors, schematic
    * - phase_te
      - 20 to 40 ns
-     - 21.95
-     - 27.98
-     - 39.43
-     - 39.4318 ns (at least 20, at most 40) at slow_cold (met)
+     - 21.92
+     - 27.88
+     - 39.35
+     - 39.3503 ns (at least 20, at most 40) at slow_cold (met)
      - transistors, schematic
    * - phase_dac_width
      - 247.5 to 252.5 ns
-     - 249.7
-     - 249.7
      - 249.8
-     - 249.725 ns (at least 247.5, at most 252.5) at typical (met)
+     - 249.8
+     - 249.9
+     - 249.841 ns (at least 247.5, at most 252.5) at typical (met)
      - transistors, schematic
    * - phase_nonoverlap
      - 5 to 10 ns
-     - 5.91
-     - 6.53 to 6.546
-     - 8.174
-     - 5.91038 ns (at least 5, at most 10) at fast_hot (met)
+     - 5.892
+     - 6.522 to 6.527
+     - 8.161
+     - 5.89153 ns (at least 5, at most 10) at fast_hot (met)
      - transistors, schematic
    * - quantizer_delay
      - at most 15 ns
@@ -449,10 +449,10 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, CCIA extracted, other blocks schematic
    * - ccia_dc
      - -20 to 20 mV
-     - -3.123
-     - -2.662 to 2.451
-     - 10.85
-     - 10.8542 mV (at least -20, at most 20) at slow_cold sample 5 (met)
+     - -3.115
+     - -2.661 to 2.456
+     - 10.18
+     - 10.184 mV (at least -20, at most 20) at slow_cold sample 5 (met)
      - transistors, CCIA extracted, other blocks schematic
    * - ccia_chopped_gain
      - -13.1 to -9.7 V/V
@@ -1024,7 +1024,11 @@ The offset bench runs at trtol=1 in 85 to 123 CPU-s a mismatch sample. The
 solver setting and its comparison with trtol 1 are in the design review,
 section 2. The model runs 2^16 clocks in 35 to 42 s of Icarus, and the
 model bench characterises a corner in about 92 CPU-s at slow_cold, its
-costliest corner (section 8).
+costliest corner (section 8). The sign-off run named in section 6 took 30.5
+minutes of wall time and 143.1 CPU-minutes on eight cores, within the
+project's budget of 200 CPU-minutes and about 30 minutes; its function bench
+printed 1.98, 1.96 and 1.86 s of ngspice a clock at typical, slow_cold and
+fast_hot beside seven other runs, and its search took 1437 s.
 
 11. Long records
 ================
