@@ -120,8 +120,8 @@ model's reading at the same corner):
 
     make function
 
-Its 162 clocks of the whole circuit take about 4 minutes of ngspice at
-about 1.3 s a clock, and the model's characterisation about one more (the
+Its 162 clocks of the whole circuit take about 5 minutes of ngspice at
+about 2 s a clock, and the model's characterisation about one more (the
 build before it, with the CCIA's layout and extraction, takes a few
 minutes). The model alone, with its parameters measured at the typical
 corner, prints its +5 mV reading in a few minutes:
