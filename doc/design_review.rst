@@ -417,7 +417,17 @@ pseudo-resistor path (319 ms at slow_cold), so it keeps any error made
 at that edge. The offset bench went back to trtol 1, which costs about
 25 CPU-minutes more in CI and no wall time, since the search is longer;
 ``make solver_check`` now also compares the CCIA's DC of every sample, and
-keeps trtol 3 as its offset candidate, so it repeats this rejection.
+keeps trtol 3 as its offset candidate, so it repeats this rejection
+(commit 83c2dfe, slow_cold: +18.49 mV in sample 5, the others within
+0.18 mV). Trtol 2 was then run by hand on all 30 samples from the same
+decks: the offsets stayed within 0.92 uV of trtol 1 but for slow_cold
+sample 5 (+2.39 uV), whose CCIA DC read 26.38 mV, so trtol 2 is rejected
+too. That sample is not settled at trtol 1 either: its CCIA DC read
+6.90 mV at trtol 0.5, 6.17 mV at trtol 1 with reltol 1e-4 and 7.87 mV at
+trtol 1 with chgtol 1e-16, against 10.18 mV at trtol 1, and its offset
+-19.2 to -19.5 uV against -18.69 uV. The ccia_dc row therefore reads about
+4 mV high on that sample, on the safe side of its 20 mV limit, and the
+offset row's figures carry about 1 uV of solver error.
 
 .. list-table::
    :header-rows: 1

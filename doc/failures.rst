@@ -334,7 +334,9 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    319 ms at slow_cold, so an error made at that one edge stays for the
    whole run, while the offset, read from ramp slopes, does not see it. The
    offset bench is back at trtol 1, and the solver comparison now also
-   judges the CCIA's DC of every sample.
+   judges the CCIA's DC of every sample. Trtol 2 read 26.38 mV on the same
+   sample, and tighter settings than trtol 1 read 6.2 to 7.9 mV (design
+   review, section 2), so the row's 10.18 mV errs high.
 
 5. Model
 ========
