@@ -115,8 +115,9 @@ model_long: all
 model_function: all
 	signoff sim corners/model_function.toml model_function --corner typical --out build/model_function
 
-# Adopted solver setting against trtol 1 on the offset samples, the search
-# and a 304-clock function window, outside CI (several CPU-hours)
+# Solver settings against trtol 1, outside CI (several CPU-hours): the
+# offset bench's candidate on the 30 samples, the adopted whole-circuit
+# setting on the search and a 304-clock function window
 solver_check: all
 	for corner in typical slow_cold fast_hot; do \
 	  signoff sim corners/solver_check.toml solver_offset --corner $$corner --out build/solver_check/offset_$$corner || exit 1; \

@@ -7,11 +7,13 @@
 * against the CCIA's settling, so the incremental gain is the slope of the
 * output over the slope of the input.
 
+.include ../spice/integrator1.spice
+
 * supply, references and the bias cell
 vsupply  vdd        0 {vdd}
 vvcm     vcm_source 0 0.9
 rvcm     vcm_source vcm 100
-xbias    vdd 0 ibias spare_ota1 spare_ota2 spare_phase bias
+xbias    vdd 0 ibias ibias_ota1 spare_ota2 spare_phase bias
 
 * bridge, 1 kOhm a side, differential ramp from 0.5 us
 vbridge  bridge 0 {vdd/2}
@@ -43,10 +45,9 @@ roffn2   vcm offn2 3k
 roffn1   vcm offn1 3k
 roffn0   vcm offn0 3k
 
-* R1 of integrator 1 into its virtual ground at 0.9 V
-vsum     sum 0 0.9
-xr1p     outp sum 0 sky130_fd_pr__res_high_po_0p35 l=200
-xr1n     outn sum 0 sky130_fd_pr__res_high_po_0p35 l=200
+* integrator 1 as the load, held in reset so that its OTA keeps the
+* virtual grounds near vcm while the CCIA's output ramps through R1
+xint1    vdd 0 outp outn int1_outp int1_outn chop chopb vcm ibias_ota1 vdd integrator1
 
 xdut vdd 0 inp inn outp outn dacp dacn offp3 offp2 offp1 offp0 offn3 offn2 offn1 offn0
 + chop chopb reset ibias vcm ccia

@@ -95,7 +95,8 @@ echo code0_uv = $&code0_uv
 
 
 # The integrator swing benches' sweep, walked outward from zero in 40 mV
-# steps and stopped one point past the half-gain level on each side. Every
+# steps and stopped one point past the half-gain level on each side; a side
+# that never reaches it prints no swing, so the group fails. Every
 # operating point falls back on gmin or source stepping, so the points cost
 # most; 20 mV steps took 62 CPU-s at slow_cold and moved integrator 1's clip
 # level by 0.2 mV.
@@ -142,15 +143,14 @@ while side < 2
     let last_output = output
     let k = k + 1
   end
-  if swing_of[side] < 0
-    let swing_of[side] = abs(last_output) / 2
-  end
   let side = side + 1
 end
 let swing_v = min(swing_of[0], swing_of[1])
 let ota_gain_db = db(gain_zero)
 echo ota_gain_db = $&ota_gain_db
-echo swing_v = $&swing_v
+if swing_v > 0
+  echo swing_v = $&swing_v
+end
 .endc
 """
 

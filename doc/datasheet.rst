@@ -554,7 +554,7 @@ print step, within 1% of the quantizer row.
      - integrator swing benches, integrator loop benches (differential)
    * - ccia_clip
      - CCIA output clip
-     - ccia_swing.sp (bridge ramp, chop held)
+     - ccia_swing.sp (bridge ramp, chop held, integrator 1 in reset as its load)
    * - residual
      - residual offset
      - offset DAC bench at code 0, to the end of its 5 mV step

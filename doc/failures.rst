@@ -393,3 +393,13 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    150.6 CPU-s at slow_cold (under load), of which 62 s were the integrator
    1 swing walk in 20 mV steps. Walking in 40 mV steps halves that cost and
    moves the clip level by 0.2 mV.
+
+5.5 CCIA clip measured into an ideal virtual ground
+   The first deck for the CCIA's clip level fed R1 into an ideal 0.9 V
+   source in place of integrator 1, a stand-in between two blocks of the IP.
+   With integrator 1 itself as the load, held in reset so that its OTA keeps
+   the virtual grounds near vcm, the clip level reads 0.973 V at slow_cold
+   against 1.012 V, and 1.045 and 1.017 V at typical and fast_hot against
+   1.048 and 1.018 V (model_inl benches by ``signoff sim`` on commit
+   56c43e4 with the deck changed). The INL figures did not move.
+

@@ -121,7 +121,7 @@ model's reading at the same corner):
     make function
 
 Its 162 clocks of the whole circuit take about 5 minutes of ngspice at
-about 2 s a clock, and the model's characterisation about one more (the
+about 2 s a clock (1.98 s in the CI run named above), and the model's characterisation about one more (the
 build before it, with the CCIA's layout and extraction, takes a few
 minutes). The model alone, with its parameters measured at the typical
 corner, prints its +5 mV reading in a few minutes:
