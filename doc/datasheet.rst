@@ -604,7 +604,7 @@ Parameters
 The table lists every parameter at each corner. Each column comes from one
 run of ``signoff sim corners/model_function.toml model_parameters``, which
 characterises every group at that corner (schematic blocks, CCIA extracted),
-made for this table on commit 82fbfb9 and written into it by
+made for this table on the code of commit fdda984 and written into it by
 scripts/datasheet_parameters.py; the model benches print the same values for
 the groups that they measure.
 
@@ -677,9 +677,9 @@ the groups that they measure.
      - 30.4
      - CCIA gain's low corner
    * - CCIA output clip, V differential
-     - 1.048
-     - 1.012
-     - 1.018
+     - 1.045
+     - 0.973
+     - 1.017
      - CCIA swing deck
    * - residual offset, uV
      - -17.8
