@@ -196,7 +196,7 @@ the choppers held static, since ngspice has no periodic noise analysis.
 
 .. rows: begin
 
-The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit 942f43c with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
+The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit bf162be with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -1024,11 +1024,11 @@ The offset bench runs at trtol=1 in 85 to 123 CPU-s a mismatch sample. The
 solver setting and its comparison with trtol 1 are in the design review,
 section 2. The model runs 2^16 clocks in 35 to 42 s of Icarus, and the
 model bench characterises a corner in about 92 CPU-s at slow_cold, its
-costliest corner (section 8). The sign-off run named in section 6 took 30.5
-minutes of wall time and 143.1 CPU-minutes on eight cores, within the
+costliest corner (section 8). The sign-off run named in section 6 took 24.6
+minutes of wall time and 130.4 CPU-minutes on eight cores, within the
 project's budget of 200 CPU-minutes and about 30 minutes; its function bench
-printed 1.98, 1.96 and 1.86 s of ngspice a clock at typical, slow_cold and
-fast_hot beside seven other runs, and its search took 1437 s.
+printed 2.33, 2.29 and 2.41 s of ngspice a clock at typical, slow_cold and
+fast_hot beside seven other runs, and its search took 1179 s.
 
 11. Long records
 ================

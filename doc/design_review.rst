@@ -453,18 +453,20 @@ offset row's figures carry about 1 uV of solver error.
 CI time
 -------
 
-The ``.ci/run`` on a clean clone of commit 942f43c, with an empty HOME on an
-8-core machine, signed both configurations off (SIGNOFF PASS) in 30.5
-minutes of wall time and 143.1 CPU-minutes for the two sign-offs, and 30.9
-minutes in all. The spec stage took 1441 s and the fault stage 374 s. The
-search ran 1437 s for its 574 clocks (2.5 s a clock beside seven other runs),
-each function corner about 6.3 minutes with its model part, each offset
-sample about 2.1 minutes, and the model bench 4.2 minutes at slow_cold (wall
-times of the run folders). The function bench printed 1.98, 1.96 and 1.86 s
-of ngspice a clock at typical, slow_cold and fast_hot. The run before it, on
-commit 0f3cc66 with the offset bench at trtol 3, took 18.9 minutes and 82.7
-CPU-minutes and failed ccia_dc, as told above. The last run at trtol 1, on
-commit 97aacd2, took 61.1 minutes and 269.1 CPU-minutes.
+The ``.ci/run`` on a clean clone of commit bf162be, with an empty HOME on an
+8-core machine, signed both configurations off (SIGNOFF PASS) in 24.6
+minutes of wall time and 130.4 CPU-minutes for the two sign-offs, and 25.4
+minutes in all. The spec stage took 1186 s and the fault stage 260 s, and the
+search ran 1179 s for its 574 clocks. The function bench printed 2.33, 2.29
+and 2.41 s of ngspice a clock at typical, slow_cold and fast_hot beside seven
+other runs. The run before it, on commit 942f43c, passed in 30.5 minutes
+and 143.1 CPU-minutes; there each function corner took about 6.3 minutes
+with its model part, each offset sample about 2.1 minutes, the search 1437 s
+and the model bench 4.2 minutes at slow_cold (wall times of the run
+folders). The run on commit 0f3cc66, with the offset bench at trtol 3, took
+18.9 minutes and 82.7 CPU-minutes and failed ccia_dc, as told above. The
+last run at trtol 1, on commit 97aacd2, took 61.1 minutes and 269.1
+CPU-minutes.
 
 3. Crossed corners
 ==================

@@ -45,7 +45,7 @@ the model's parameters and the main curves; design reviews and failures are
 also in `doc/`.
 
 <!-- results: begin -->
-Figures of `signoff run signoff/modulator.toml` in the `.ci/run` on a clean clone of commit 942f43c with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+Figures of `signoff run signoff/modulator.toml` in the `.ci/run` on a clean clone of commit bf162be with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
@@ -89,7 +89,7 @@ Figures of `signoff run signoff/modulator.toml` in the `.ci/run` on a clean clon
 | integrator1_swing | at least 0.35 V | 0.5306 V | slow_cold | met | transistors, schematic |
 | integrator2_swing | at least 0.25 V | 0.4734 V | fast_hot | met | transistors, schematic |
 
-Figures of `signoff run signoff/ccia.toml` in the `.ci/run` on a clean clone of commit 942f43c with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+Figures of `signoff run signoff/ccia.toml` in the `.ci/run` on a clean clone of commit bf162be with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ model's reading at the same corner):
     make function
 
 Its 162 clocks of the whole circuit take about 5 minutes of ngspice at
-about 2 s a clock (1.98 s in the CI run named above), and the model's characterisation about one more (the
+about 2 s a clock (2.33 s beside seven other runs in the CI run named above), and the model's characterisation about one more (the
 build before it, with the CCIA's layout and extraction, takes a few
 minutes). The model alone, with its parameters measured at the typical
 corner, prints its +5 mV reading in a few minutes:
