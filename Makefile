@@ -13,7 +13,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER   ?= typical
 MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long model_function solver_check flow test clean
+.PHONY: all netlists rtl venv layout pex records sim function crossed ramp_search model_long model_function solver_check run_length flow test clean
 
 all: netlists rtl venv layout pex
 
@@ -125,6 +125,11 @@ solver_check: all
 	done
 	signoff sim corners/solver_check.toml solver_search --corner typical --out build/solver_check/search_typical
 
+# Function bench's readings at several settling times from two starts, at
+# each corner, outside CI
+run_length: all
+	signoff sim corners/run_length.toml run_length --corner typical,slow_cold,fast_hot --out build/run_length
+
 # Block benches at the crossed corners, outside CI; the table goes to build/crossed/crossed.rst
 crossed: all
 	$(PYTHON) scripts/crossed.py 3
@@ -137,7 +142,8 @@ test: all
 	    signoff run $$config || status=1; \
 	done; \
 	echo "---- sign-off time"; cat build/time_*.txt; \
-	awk -v wall=$$(( $$(date +%s) - started )) '{cpu += $$5 + $$8} END {printf "all configurations: %.1f min wall, %.1f CPU-minutes\n", wall / 60, cpu / 60}' build/time_*.txt; \
+	$(PYTHON) -m measure.ci_cost $$(( $$(date +%s) - started )) build/signoff/modulator/spec/function/typical/command.log \
+	  build/time_*.txt || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

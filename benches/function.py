@@ -6,19 +6,21 @@ import sys
 from benches import characterise, model_function, model_run, whole
 from measure import bitstream
 
-VIN_MV = 5.0
-TSTOP_US = 80
-SETTLED_US = 27
+# The loop has settled 12 us after the supply ramp: from 8 to 30 us of
+# settling, the reading moves by no more than its scatter between two starts
+# (design review, section 2).
+SETTLED_US = 12
+WINDOW_US = 50    # 100 clocks, the triangular window's M of 50
 FULL_SCALE_MV = 10.0
 GROUPS = model_function.GROUPS
 
 
-def model_reading():
-    """The model's +5 mV reading with this corner's parameters. Any failure
-    leaves as one of the errors that main reports, never as a crash."""
+def model_reading(vin_mv):
+    """The model's reading at vin_mv with this corner's parameters. Any
+    failure leaves as one of the errors that main reports, never as a crash."""
     try:
         model = model_run.characterised(GROUPS, model_function.TYPICAL)
-        return model_function.reading(model)
+        return model_function.reading(model, vin_mv)
     except (characterise.CharacteriseError, model_run.ModelError, bitstream.BitstreamError, OSError):
         raise
     except Exception as error:
@@ -27,16 +29,18 @@ def model_reading():
 
 def main():
     ramp = whole.SUPPLY_RAMP_US
-    run = whole.run(VIN_MV, 0.0, 0, TSTOP_US + ramp, SETTLED_US + ramp)
-    mean = bitstream.millivolts(bitstream.triangular_mean(run.bits((SETTLED_US + ramp) * 1e-6, (TSTOP_US + ramp) * 1e-6)))
+    start, stop = SETTLED_US + ramp, SETTLED_US + WINDOW_US + ramp
+    run = whole.run(model_function.VIN_MV, 0.0, 0, stop, start)
+    mean = bitstream.millivolts(bitstream.triangular_mean(run.bits(start * 1e-6, stop * 1e-6)))
     print(f"mean_mv = {mean:.4f}")
     print(f"power_mw = {run.power_mw():.4f}")
     print(f"cpu_s_per_clock = {run.cpu_seconds / run.clocks:.3f}", flush=True)
 
-    # A model failure leaves the transistor figures standing and shows as a
-    # missing agreement figure, with its cause.
+    # The model reads the input that the transistors ran at. A model failure
+    # leaves the transistor figures standing and shows as a missing agreement
+    # figure, with its cause.
     try:
-        model_mv = model_reading()
+        model_mv = model_reading(run.input_mv())
     except (characterise.CharacteriseError, model_run.ModelError, bitstream.BitstreamError, OSError) as error:
         print(f"* no model reading: {error}")
         return 0

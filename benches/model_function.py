@@ -16,9 +16,9 @@ TYPICAL = ["ota1_gain_db", "ota1_ugf_mhz", "int1_swing_v", "ota2_gain_db", "ota2
            "ccia_clip_v", "quantizer_offset_mv", "quantizer_delay_ns", "offset_span_mv"]
 
 
-def reading(model, settle=SETTLE, **changes):
-    """Triangular-window mean of the +5 mV bitstream, in mV."""
-    bits, _ = model.run("function", offset_mv=VIN_MV, settle=settle, clocks=CLOCKS, **changes)
+def reading(model, vin_mv, settle=SETTLE, **changes):
+    """Triangular-window mean of the bitstream at vin_mv, in mV."""
+    bits, _ = model.run("function", offset_mv=vin_mv, settle=settle, clocks=CLOCKS, **changes)
     return bitstream.millivolts(bitstream.triangular_mean(bits))
 
 
@@ -37,7 +37,7 @@ def main(mode="reading"):
     if mode == "parameters":
         return parameters()
     model = model_run.characterised(GROUPS, TYPICAL)
-    print(f"model_mv = {reading(model):.4f}")
+    print(f"model_mv = {reading(model, VIN_MV):.4f}")
     print(f"model_cpu_s = {model.cpu_seconds:.1f}")
     return 0
 

@@ -9,7 +9,6 @@ a d_cosim path, so the file is linked into the run folder under a plain name.
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -45,6 +44,7 @@ class Run:
     """Traces and figures of one run."""
 
     def __init__(self, folder, vdd, cpu_seconds, clocks):
+        self.folder = folder
         self.vdd = vdd
         self.cpu_seconds = cpu_seconds
         self.clocks = clocks
@@ -73,6 +73,19 @@ class Run:
         """Fail unless the phase generator's chop output toggles every half chop period after start."""
         return offset.check_chop(self.time, self.traces["v(xmodulator.chop_p)"], self.vdd / 2,
                                  half_period=CHOP_HALF_PERIOD_S, start=start)
+
+    def input_mv(self):
+        """Bridge signal of the deck that ran, read back from its .param line."""
+        deck = self.folder / "whole.sp"
+        if not deck.is_file():
+            raise bitstream.BitstreamError(f"{deck} is missing")
+        found = re.findall(r"(?m)^\.param\s.*\bvin_mv=(\S+)", deck.read_text())
+        if len(found) != 1:
+            raise bitstream.BitstreamError(f"{deck} sets vin_mv {len(found)} times")
+        try:
+            return float(found[0])
+        except ValueError:
+            raise bitstream.BitstreamError(f"{deck} sets vin_mv to {found[0]}") from None
 
     def rise(self, trace):
         found = bitstream.crossings(self.time, self.traces[trace], self.vdd / 2, falling=False)
@@ -114,15 +127,17 @@ def run(vin_mv, offset_mv, search, tstop_us, power_from_us, supply_ramp_us=SUPPL
         ".end",
     ]
     (folder / "whole.sp").write_text("\n".join(deck) + "\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # CPU time of this ngspice alone: the children's total of the process
+    # would also count a run that another thread finished meanwhile.
     with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "whole.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", "whole.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    returncode = os.waitstatus_to_exitcode(status)
     text = (folder / "ngspice.log").read_text(errors="replace")
     trouble = re.search(r"(?im)^.*(\berror\b|aborted|timestep too small|singular matrix).*$", text)
-    if done.returncode or trouble:
-        raise SystemExit(f"ngspice failed in {folder}: {trouble[0] if trouble else done.returncode}")
-    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    if returncode or trouble:
+        raise SystemExit(f"ngspice failed in {folder}: {trouble[0] if trouble else returncode}")
+    cpu = usage.ru_utime + usage.ru_stime
     result = Run(folder, vdd, cpu, tstop_us / 0.5)
     result.check_chop((supply_ramp_us + RELEASE_US) * 1e-6)
     return result

@@ -48,7 +48,7 @@ def figures_of(bench, model, **changes):
     if bench == "model_inl":
         return {"inl_ppm": model_inl.figures(model, **changes)["inl_ppm"]}
     if bench == "model_function":
-        return {"model_mv": model_function.reading(model, **changes)}
+        return {"model_mv": model_function.reading(model, model_function.VIN_MV, **changes)}
     seed = changes.pop("seed", model_run.SEED)
     return {f"residual_mv_at_{offset:+d}": model_search.figures(model, offset, seed=seed, **changes)["residual_mv"]
             for offset in (-10, 0, 10)}

@@ -102,10 +102,13 @@ class FakeRun:
     def power_mw(self):
         return 0.98
 
+    def input_mv(self):
+        return 5.0
+
 
 def test_agreement_is_model_minus_transistors(monkeypatch, capsys):
     monkeypatch.setattr(function.whole, "run", lambda *args: FakeRun())
-    monkeypatch.setattr(function, "model_reading", lambda: 0.1)
+    monkeypatch.setattr(function, "model_reading", lambda vin_mv: 0.1)
     assert function.main() == 0
     out = capsys.readouterr().out
     # the transistor bits read 0 mV, the model 0.1 mV: +1% of 10 mV
@@ -113,7 +116,7 @@ def test_agreement_is_model_minus_transistors(monkeypatch, capsys):
 
 
 def test_model_failure_keeps_transistor_figures(monkeypatch, capsys):
-    def broken():
+    def broken(vin_mv):
         raise model_run.ModelError("iverilog failed")
     monkeypatch.setattr(function.whole, "run", lambda *args: FakeRun())
     monkeypatch.setattr(function, "model_reading", broken)
@@ -318,4 +321,17 @@ def test_unexpected_model_error_reaches_the_function_bench_as_a_model_error(monk
         raise KeyError("SIGNOFF_NETLIST")
     monkeypatch.setattr(function.model_run, "characterised", broken)
     with pytest.raises(model_run.ModelError, match="SIGNOFF_NETLIST"):
-        function.model_reading()
+        function.model_reading(5.0)
+
+
+
+def test_model_reads_the_input_that_the_transistors_ran_at(monkeypatch):
+    class Elsewhere(FakeRun):
+        def input_mv(self):
+            return -7.3
+
+    asked = []
+    monkeypatch.setattr(function.whole, "run", lambda *args: Elsewhere())
+    monkeypatch.setattr(function, "model_reading", lambda vin_mv: asked.append(vin_mv) or 0.0)
+    assert function.main() == 0
+    assert asked == [-7.3]

@@ -1,6 +1,10 @@
 # ----------------------------------------------------------------------------
 # test_whole.py   readings of a whole-circuit run
 # ----------------------------------------------------------------------------
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 
@@ -77,3 +81,62 @@ def test_chop_glitch_fails(tmp_path):
     with pytest.raises(bitstream.BitstreamError, match="off its half period"):
         run.check_chop(0.0)
     assert run.check_chop(7.0e-6) == 2
+
+
+def _deck(folder, line):
+    (folder / "whole.sp").write_text(f"* whole circuit on transistors\n{line}\n.end\n")
+
+
+def test_input_is_read_back_from_the_deck_that_ran(tmp_path):
+    run = whole.Run(_folder(tmp_path), 1.8, 0.0, 6)
+    _deck(tmp_path, ".param vin_mv=-7.3 offset_mv=0.0 search=0 supply_ramp=1.0u")
+    assert run.input_mv() == pytest.approx(-7.3)
+
+
+@pytest.mark.parametrize("line", [None, ".param vin_mv=minus offset_mv=0.0", ".param offset_mv=0.0",
+                                  ".param vin_mv=5.0\n.param vin_mv=5.0"])
+def test_missing_or_garbled_input_fails(tmp_path, line):
+    run = whole.Run(_folder(tmp_path), 1.8, 0.0, 6)
+    if line is not None:
+        _deck(tmp_path, line)
+    with pytest.raises(bitstream.BitstreamError):
+        run.input_mv()
+
+
+FAKE_NGSPICE = """#!{python}
+import os, shutil, sys, time
+start = time.process_time()
+while time.process_time() - start < {burn}:
+    pass
+source = os.environ["FAKE_RUN"]
+shutil.copy(os.path.join(source, "traces.txt"), "traces.txt")
+sys.stdout.write(open(os.path.join(source, "ngspice.log")).read())
+"""
+
+
+def test_each_run_counts_its_own_cpu_time(tmp_path, monkeypatch):
+
+    (tmp_path / "made").mkdir()
+    made = _folder(tmp_path / "made")
+    tool = tmp_path / "bin"
+    tool.mkdir()
+    (tool / "ngspice").write_text(FAKE_NGSPICE.format(python=sys.executable, burn=0.4))
+    (tool / "ngspice").chmod(0o755)
+    controller = tmp_path / "controller.vvp"
+    controller.write_text("")
+    monkeypatch.setattr(whole, "CONTROLLER", controller)
+    monkeypatch.setenv("PATH", f"{tool}:{os.environ['PATH']}")
+    monkeypatch.setenv("FAKE_RUN", str(made))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+
+    def job(name):
+        return whole.run(5.0, 0.0, 0, 3.0, 1.0, supply_ramp_us=0.0, folder=tmp_path / name)
+
+    with ThreadPoolExecutor(2) as pool:
+        runs = list(pool.map(job, ["first", "second"]))
+    # two runs of 0.4 s each side by side: neither may count the other's
+    for run in runs:
+        assert 0.3 < run.cpu_seconds < 0.7
+    assert runs[0].input_mv() == pytest.approx(5.0)
