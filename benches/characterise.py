@@ -67,8 +67,9 @@ echo pseudo_tau_us = $&pseudo_tau_us
 
 
 # The quantizer bench's circuit with a 50 ps print step, which caps the
-# internal step. The decision delay reads within 1% of the bench's 10 ps run
-# at a seventh of its cost.
+# internal step. The decision delay reads 0.3 to 1.1% short of a 10 ps run at
+# the three corners. The model only needs the bit to settle before the DAC
+# phase, te after the clock, so that error leaves every model figure alone.
 QUANTIZER_CONTROL = """.control
 tran 0.05n 1.15u
 let half = vecmax(v(vdd)) / 2
