@@ -100,14 +100,15 @@ echo code0_uv = $&code0_uv
 # that never reaches it prints no swing, so the group fails. Every
 # operating point falls back on gmin or source stepping, so the points cost
 # most; 20 mV steps took 62 CPU-s at slow_cold and moved integrator 1's clip
-# level by 0.2 mV.
-SWING_CONTROL = """.control
+# level by 0.2 mV. Each point is solved once, in its AC run, which keeps its
+# operating point as the plot before its own.
+SWING_CONTROL = """.options keepopinfo
+.control
 let gain_at = vector(2)
 let level_at = vector(2)
 let swing_of = vector(2)
 alter vinp dc = 0.9
 alter vinn dc = 0.9
-op
 ac lin 1 10 10
 let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
 set gain_text = $&a
@@ -125,12 +126,12 @@ while side < 2
     let level = direction * k * 0.04
     alter vinp dc = 0.9 + level / 2
     alter vinn dc = 0.9 - level / 2
-    op
-    let vod = v(outp) - v(outn)
-    set vod_text = $&vod
     ac lin 1 10 10
     let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
     set gain_text = $&a
+    setplot previous
+    let vod = v(outp) - v(outn)
+    set vod_text = $&vod
     setplot const
     destroy all
     let gain = $gain_text
