@@ -26,7 +26,11 @@ cquantp outp 0 20f
 cquantn outn 0 20f
 
 * DC sweep, with the incremental gain of the OTA from a 10 Hz AC run at
-* each point
+* each point. The AC run keeps its operating point as a plot of its own, so
+* each point is solved once. An op before it solved the same point a second
+* time, from zero.
+.options keepopinfo
+
 .control
 let steps = 70
 let count = 2 * steps + 1
@@ -38,14 +42,14 @@ while k < count
   let level = (k - steps) * 0.02
   alter vinp dc = 0.9 + level / 2
   alter vinn dc = 0.9 - level / 2
-  op
+  ac lin 1 10 10
+  let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
+  set gain_text = $&a
+  setplot previous
   let vod = v(outp) - v(outn)
   let vcm_out = (v(outp) + v(outn)) / 2
   set vod_text = $&vod
   set cm_text = $&vcm_out
-  ac lin 1 10 10
-  let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
-  set gain_text = $&a
   setplot const
   let gain[k] = $gain_text
   let output[k] = $vod_text
