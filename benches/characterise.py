@@ -51,6 +51,31 @@ echo dac_width_ns = $&dac_width_ns
 """
 
 
+# The settling bench's circuit at twice its step. The slow time constant
+# reads 0.01% short of the bench's run and the error's area 0.02%, at less
+# than half its cost.
+SETTLE_CONTROL = """.control
+tran 0.2n 1.45u 0 0.4n
+let out = v(outp) - v(outn)
+meas tran base   find out at=0.99u
+meas tran pulse  find out at=1.249u
+meas tran final  find out at=1.45u
+let error = out - final
+let one_pct = 0.01 * (pulse - final)
+let tenth_pct = 0.001 * (pulse - final)
+meas tran at_one_pct   when error=$&one_pct   cross=1 td=1.25u
+meas tran at_tenth_pct when error=$&tenth_pct cross=1 td=1.25u
+meas tran area integ error from=1.25u to=1.45u
+let tau_ns = 1e9 * (at_tenth_pct - at_one_pct) / ln(10)
+let area_ns = 1e9 * area / (pulse - final)
+let pulse_mv = 1e3 * (pulse - base)
+echo tau_ns = $&tau_ns
+echo area_ns = $&area_ns
+echo pulse_mv = $&pulse_mv
+.endc
+"""
+
+
 # The CCIA's DC feedback, the pseudo-resistor across Cfb, from the low corner
 # of the same static-chopper circuit that the noise bench holds
 PSEUDO_CONTROL = """.control
@@ -62,6 +87,57 @@ let corner = mid / sqrt(2)
 meas ac low_corner when gain=$&corner cross=1
 let pseudo_tau_us = 1e6 / (2 * pi * low_corner)
 echo pseudo_tau_us = $&pseudo_tau_us
+.endc
+"""
+
+
+# The integrator 1 chop-loss bench's circuit over its first two chop edges,
+# one to each phase, at a 2 ns step. The loss reads 0.0170% at typical as
+# the bench's six edges at 0.5 ns do; at slow_cold both runs read a few
+# thousandths of a percent, where the figure is at the solver's resolution.
+CHOP_LOSS_CONTROL = """.control
+tran 2n 9.5u 0 2n
+let vd = v(outp) - v(outn)
+linearize vd
+let step = 2n
+let worst = 0
+let edge = 0
+while edge < 2
+  let at = 5u + edge * 2.5u
+  let ia = floor((at - 1.0u) / step + 0.5)
+  let ib = floor((at - 0.2u) / step + 0.5)
+  let ic = floor((at + 0.5u) / step + 0.5)
+  let id = floor((at + 1.3u) / step + 0.5)
+  let before = vd[ib] + (vd[ib] - vd[ia]) * 0.2 / 0.8
+  let after = vd[ic] - (vd[id] - vd[ic]) * 0.5 / 0.8
+  let share = 100 * abs(after - before) / abs(before)
+  if share > worst
+    let worst = share
+  end
+  let edge = edge + 1
+end
+echo eps_pct = $&worst
+.endc
+"""
+
+
+# The offset DAC bench at a 10 ns internal step in place of 5 ns. The span
+# reads 2.4 uV lower and code 0 0.3 uV higher than the bench, far inside the
+# 21 uV steps of the model search's 80-clock reading.
+SPAN_CONTROL = """.control
+tran 1n 66u 0 10n
+let out = v(outp) - v(outn)
+meas tran zero     avg out from=11u to=21u
+meas tran step     avg out from=26u to=36u
+meas tran positive avg out from=41u to=51u
+meas tran negative avg out from=56u to=66u
+let gain = (step - zero) / 5m
+let code0_uv = 1e6 * zero / gain
+let span_positive = 1e3 * (positive - zero) / gain
+let span_negative = -1e3 * (negative - zero) / gain
+echo code0_uv = $&code0_uv
+echo span_mv = $&span_positive
+echo span_mv = $&span_negative
 .endc
 """
 
@@ -234,9 +310,7 @@ def phase(folder):
     return measured
 
 
-def settling(folder):
-    """Two time constants and the DAC's gain from the CCIA's return after a DAC pulse."""
-    found = run_deck("ccia_settle", _body(ROOT / "benches/ccia_settle.sp"), folder)
+def _settling(found):
     tau_slow = _one(found, "ccia_settle", "tau_ns")
     at_one_pct_ns = _one(found, "ccia_settle", "at_one_pct") * 1e9 - 1250.0
     area_ns = _one(found, "ccia_settle", "area_ns")
@@ -249,6 +323,16 @@ def settling(folder):
             "ccia_slow_share": slow_share,
             "ccia_tau_fast_ns": tau_fast,
             "ccia_dac_gain": abs(_one(found, "ccia_settle", "pulse_mv")) / REFERENCE_MV}
+
+
+def settling(folder):
+    """Two time constants and the DAC's gain from the CCIA's return after a DAC pulse."""
+    return _settling(run_deck("ccia_settle", _body(ROOT / "benches/ccia_settle.sp"), folder))
+
+
+def settling_short(folder):
+    return _settling(run_deck("ccia_settle", _circuit(_body(ROOT / "benches/ccia_settle.sp"))
+                              + SETTLE_CONTROL.splitlines(), folder))
 
 
 def front_end(folder):
@@ -272,10 +356,24 @@ def chop_loss(folder):
     return {"int1_eps_pct": _one(found, "integrator1_eps", "eps_pct", max)}
 
 
-def offset_span(folder):
-    found = run_deck("offset_dac", _body(ROOT / "benches/offset_dac.sp"), folder)
+def chop_loss_short(folder):
+    found = run_deck("integrator1_eps", _circuit(_body(ROOT / "benches/integrator1_eps.sp"))
+                     + CHOP_LOSS_CONTROL.splitlines(), folder)
+    return {"int1_eps_pct": _one(found, "integrator1_eps", "eps_pct", max)}
+
+
+def _offset_span(found):
     return {"offset_span_mv": _one(found, "offset_dac", "span_mv"),
             "residual_offset_uv": _one(found, "offset_dac", "code0_uv")}
+
+
+def offset_span(folder):
+    return _offset_span(run_deck("offset_dac", _body(ROOT / "benches/offset_dac.sp"), folder))
+
+
+def offset_span_short(folder):
+    return _offset_span(run_deck("offset_dac", _circuit(_body(ROOT / "benches/offset_dac.sp"))
+                                 + SPAN_CONTROL.splitlines(), folder))
 
 
 def residual(folder):
@@ -340,6 +438,13 @@ GROUPS = {"phase": phase, "settling": settling, "front_end": front_end, "chop_lo
           "integrator1": integrator1, "integrator2": integrator2, "ccia_clip": ccia_clip,
           "quantizer_delay": quantizer_delay, "quantizer_offset": quantizer_offset}
 
+# Shorter runs of three groups, for the benches whose figures stay inside
+# their seed and start scatter with them. The quantization-noise figures of
+# the model bench move with any change of these parameters, so that bench
+# keeps the full runs.
+SHORT_GROUPS = {"settling_short": settling_short, "chop_loss_short": chop_loss_short,
+                "offset_span_short": offset_span_short}
+
 
 def _cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -349,13 +454,14 @@ def _cpu_seconds():
 
 def characterise(groups, folder, costs=None):
     """Parameters of the named groups, in order; costs, when given, gets the CPU seconds of each group."""
-    unknown = [group for group in groups if group not in GROUPS]
+    known = {**GROUPS, **SHORT_GROUPS}
+    unknown = [group for group in groups if group not in known]
     if unknown:
         raise CharacteriseError(f"no characterisation group {', '.join(unknown)}")
     found = {}
     for group in groups:
         start = _cpu_seconds()
-        found.update(GROUPS[group](folder))
+        found.update(known[group](folder))
         if costs is not None:
             costs[group] = _cpu_seconds() - start
     return found

@@ -9,7 +9,7 @@ from measure import bitstream
 VIN_MV = 5.0
 SETTLE = 200
 CLOCKS = 2000
-GROUPS = ["phase", "settling", "front_end", "chop_loss", "residual", "passives"]
+GROUPS = ["phase", "settling_short", "front_end", "chop_loss_short", "residual", "passives"]
 
 # typical values, each exempted by its sweep in the datasheet's model section
 TYPICAL = ["ota1_gain_db", "ota1_ugf_mhz", "int1_swing_v", "ota2_gain_db", "ota2_ugf_mhz", "int2_swing_v",

@@ -11,7 +11,8 @@ from measure import bitstream, spectrum
 POINTS = 21
 SETTLE = 200
 WINDOW_CLOCKS = 2000
-GROUPS = ["phase", "settling", "front_end", "chop_loss", "passives", "integrator1", "integrator2", "ccia_clip"]
+GROUPS = ["phase", "settling_short", "front_end", "chop_loss_short", "passives", "integrator1", "integrator2",
+          "ccia_clip"]
 
 # typical values, each exempted by its sweep in the datasheet's model section
 TYPICAL = ["residual_offset_uv", "offset_span_mv", "quantizer_offset_mv", "quantizer_delay_ns"]

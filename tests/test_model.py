@@ -32,7 +32,7 @@ def test_missing_figure_fails():
 def settle_figures(monkeypatch, tau, at_one_pct_ns, area):
     monkeypatch.setattr(characterise, "run_deck", lambda name, lines, folder: {
         "tau_ns": [tau], "at_one_pct": [(1250.0 + at_one_pct_ns) * 1e-9], "area_ns": [area], "pulse_mv": [-354.8]})
-    monkeypatch.setattr(characterise, "_body", lambda deck: [])
+    monkeypatch.setattr(characterise, "_body", lambda deck: [".control"])
     return characterise.settling(None)
 
 
@@ -62,6 +62,81 @@ def test_front_end_noise_adds_integrator_behind_gain(monkeypatch):
     assert found["noise_nv"] == pytest.approx(20.0)
     assert found["ccia_gain"] == 10.0
     assert found["pseudo_tau_us"] == 2.0e5
+
+
+# ----------------------------------------------------------------------------
+# Shortened controls of the characterisation decks
+# ----------------------------------------------------------------------------
+def words_after(control, keyword):
+    return next(line.split()[1:] for line in control.splitlines() if line.startswith(keyword + " "))
+
+
+def seconds(text):
+    scale = {"n": 1e-9, "u": 1e-6}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def windows(control):
+    found = []
+    for line in control.splitlines():
+        if " avg " in line:
+            words = dict(word.split("=") for word in line.split() if "=" in word)
+            found.append((seconds(words["from"]), seconds(words["to"])))
+    return found
+
+
+def test_span_windows_hold_whole_chop_periods_inside_the_run():
+    control = characterise.SPAN_CONTROL
+    stop = seconds(words_after(control, "tran")[1])
+    period = 2 * characterise.CHOP_HALF_PERIOD_NS * 1e-9
+    assert len(windows(control)) == 4
+    for start, end in windows(control):
+        assert (end - start) / period == pytest.approx(round((end - start) / period))
+        assert end - start >= period * (1 - 1e-9) and end <= stop * (1 + 1e-9)
+
+
+def test_chop_loss_indexes_its_own_print_step():
+    # the index arithmetic assumes the linearized step equals the print step
+    assert seconds(words_after(characterise.CHOP_LOSS_CONTROL, "let step")[-1]) == \
+        seconds(words_after(characterise.CHOP_LOSS_CONTROL, "tran")[0])
+    assert seconds(words_after(characterise.CHOP_LOSS_CONTROL, "tran")[1]) >= 5e-6 + 2.5e-6 + 1.3e-6
+
+
+@pytest.mark.parametrize("group, name, figures", [
+    ("settling_short", "ccia_settle", {"tau_ns": 15.4, "at_one_pct": 1.3195e-6, "area_ns": 14.5, "pulse_mv": -354.8}),
+    ("chop_loss_short", "integrator1_eps", {"eps_pct": 0.017}),
+    ("offset_span_short", "offset_dac", {"span_mv": 11.27, "code0_uv": -17.8}),
+])
+def test_group_runs_the_bench_circuit_with_its_own_control(monkeypatch, group, name, figures):
+    sent = {}
+
+    def run_deck(deck_name, lines, folder):
+        sent[deck_name] = lines
+        return {figure: [value] for figure, value in figures.items()}
+    monkeypatch.setattr(characterise, "run_deck", run_deck)
+    monkeypatch.setattr(characterise, "_body", lambda deck: ["* circuit", ".control", "tran 1n 1u", ".endc"])
+    characterise.SHORT_GROUPS[group](None)
+    lines = sent[name]
+    assert lines[0] == "* circuit" and lines.count(".control") == 1 and "tran 1n 1u" not in lines
+    text = "\n".join(lines)
+    for figure in figures:
+        assert f"echo {figure} = " in text or f"meas tran {figure} " in text
+
+
+@pytest.mark.parametrize("group", ["settling", "chop_loss", "offset_span"])
+def test_full_and_short_groups_give_the_same_parameters(monkeypatch, group):
+    printed = {"tau_ns": [15.4], "at_one_pct": [1.3195e-6], "area_ns": [14.5], "pulse_mv": [-354.8],
+               "eps_pct": [0.017, 0.016], "span_mv": [11.27, 11.28], "code0_uv": [-17.8]}
+    monkeypatch.setattr(characterise, "run_deck", lambda name, lines, folder: printed)
+    monkeypatch.setattr(characterise, "_body", lambda deck: [".control"])
+    full = characterise.GROUPS[group](None)
+    assert characterise.SHORT_GROUPS[f"{group}_short"](None) == full
+    assert full.get("int1_eps_pct", 0.017) == 0.017 and full.get("offset_span_mv", 11.27) == 11.27
+
+
+def test_short_group_can_be_asked_for_by_name(monkeypatch):
+    monkeypatch.setitem(characterise.SHORT_GROUPS, "chop_loss_short", lambda folder: {"int1_eps_pct": 0.017})
+    assert characterise.characterise(["chop_loss_short"], None) == {"int1_eps_pct": 0.017}
 
 
 # ----------------------------------------------------------------------------
@@ -294,6 +369,9 @@ GROUP_NAMES = {
     "ccia_clip": ["ccia_clip_v"],
     "quantizer_delay": ["quantizer_delay_ns"],
     "quantizer_offset": ["quantizer_offset_mv"],
+    "settling_short": ["ccia_tau_slow_ns", "ccia_slow_share", "ccia_tau_fast_ns", "ccia_dac_gain"],
+    "chop_loss_short": ["int1_eps_pct"],
+    "offset_span_short": ["offset_span_mv", "residual_offset_uv"],
 }
 
 
@@ -302,7 +380,7 @@ def group_parameters(groups):
 
 
 def test_group_names_cover_every_group():
-    assert set(GROUP_NAMES) == set(characterise.GROUPS)
+    assert set(GROUP_NAMES) == set(characterise.GROUPS) | set(characterise.SHORT_GROUPS)
 
 
 @pytest.mark.parametrize("text", ["te_ns 28.0 39.4\n", "te_ns twenty\n", "te_ns\n"])
