@@ -33,9 +33,10 @@ cdacp    dacp  vss  300f
 cdacn    dacn  vss  300f
 
 .control
-* A 30 ps print step caps the internal step and reads the delay within 0.15%
-* of a 10 ps run at a quarter of its cost. A 40 ps step stopped on a timestep
-* too small at the 350 ns input edge, and 50 ps read 1.1% short at fast_hot.
+* A 30 ps print step caps the internal step and reads the delay within 0.25%
+* of a 10 ps run, at the three corners and four crossed ones, at a quarter of
+* its cost. A 40 ps step stopped on a timestep too small at the 350 ns input
+* edge, and 50 ps read 1.1% short at fast_hot.
 tran 0.03n 1.4u
 let half = vecmax(v(vdd)) / 2
 
