@@ -51,6 +51,12 @@ echo dac_width_ns = $&dac_width_ns
 """
 
 
+# The same at a 5 ns step, for the model search and INL benches. te moves by
+# up to 1.3 ns and the pulse by up to 0.35 ns, which neither the search's
+# 21 uV steps nor the INL's start scatter of about 3 ppm can see.
+PHASE_SHORT_CONTROL = PHASE_CONTROL.replace("tran 0.5n 3.0u", "tran 5n 3.0u")
+
+
 # The settling bench's circuit at twice its step. The slow time constant
 # reads 0.01% short of the bench's run and the error's area 0.02%, at less
 # than half its cost.
@@ -294,11 +300,11 @@ def _one(found, bench, name, pick=min):
 # ----------------------------------------------------------------------------
 # Parameters, one group a bench
 # ----------------------------------------------------------------------------
-def phase(folder):
+def phase(folder, control=PHASE_CONTROL):
     """DAC framing and the chop edge. The model places its chop edge at the first
     chopper edge, gap_rz after the RZ start; the two gaps and the pulse must then
     leave a break-before-make gap of the chopper phases inside the period."""
-    found = run_deck("phase", _circuit(_body(ROOT / "benches/phase.sp")) + PHASE_CONTROL.splitlines(), folder)
+    found = run_deck("phase", _circuit(_body(ROOT / "benches/phase.sp")) + control.splitlines(), folder)
     measured = {"te_ns": _one(found, "phase", "te_ns"),
                 "dac_width_ns": _one(found, "phase", "dac_width_ns"),
                 "gap_rz_ns": _one(found, "phase", "gap_rz_ns"),
@@ -323,6 +329,10 @@ def _settling(found):
             "ccia_slow_share": slow_share,
             "ccia_tau_fast_ns": tau_fast,
             "ccia_dac_gain": abs(_one(found, "ccia_settle", "pulse_mv")) / REFERENCE_MV}
+
+
+def phase_short(folder):
+    return phase(folder, PHASE_SHORT_CONTROL)
 
 
 def settling(folder):
@@ -438,11 +448,11 @@ GROUPS = {"phase": phase, "settling": settling, "front_end": front_end, "chop_lo
           "integrator1": integrator1, "integrator2": integrator2, "ccia_clip": ccia_clip,
           "quantizer_delay": quantizer_delay, "quantizer_offset": quantizer_offset}
 
-# Shorter runs of three groups, for the benches whose figures stay inside
+# Shorter runs of four groups, for the benches whose figures stay inside
 # their seed and start scatter with them. The quantization-noise figures of
 # the model bench move with any change of these parameters, so that bench
 # keeps the full runs.
-SHORT_GROUPS = {"settling_short": settling_short, "chop_loss_short": chop_loss_short,
+SHORT_GROUPS = {"phase_short": phase_short, "settling_short": settling_short, "chop_loss_short": chop_loss_short,
                 "offset_span_short": offset_span_short}
 
 

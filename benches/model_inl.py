@@ -11,7 +11,7 @@ from measure import bitstream, spectrum
 POINTS = 21
 SETTLE = 200
 WINDOW_CLOCKS = 2000
-GROUPS = ["phase", "settling_short", "front_end", "chop_loss_short", "passives", "integrator1", "integrator2",
+GROUPS = ["phase_short", "settling_short", "front_end", "chop_loss_short", "passives", "integrator1", "integrator2",
           "ccia_clip"]
 
 # typical values, each exempted by its sweep in the datasheet's model section

@@ -9,7 +9,7 @@ from measure import bitstream
 
 SETTLE_CLOCKS = 10   # 5 us after done, as on transistors
 WINDOW_CLOCKS = 80   # 40 us triangular window, as on transistors
-GROUPS = ["phase", "settling_short", "front_end", "chop_loss_short", "offset_span_short", "passives"]
+GROUPS = ["phase_short", "settling_short", "front_end", "chop_loss_short", "offset_span_short", "passives"]
 
 # typical values, each exempted by its sweep in the datasheet's model section
 TYPICAL = ["ota1_gain_db", "ota1_ugf_mhz", "int1_swing_v", "ota2_gain_db", "ota2_ugf_mhz", "int2_swing_v",

@@ -103,6 +103,7 @@ def test_chop_loss_indexes_its_own_print_step():
 
 
 @pytest.mark.parametrize("group, name, figures", [
+    ("phase_short", "phase", {"te_ns": 28.0, "dac_width_ns": 249.8, "gap_rz_ns": 125.0, "gap_dac_ns": 118.5}),
     ("settling_short", "ccia_settle", {"tau_ns": 15.4, "at_one_pct": 1.3195e-6, "area_ns": 14.5, "pulse_mv": -354.8}),
     ("chop_loss_short", "integrator1_eps", {"eps_pct": 0.017}),
     ("offset_span_short", "offset_dac", {"span_mv": 11.27, "code0_uv": -17.8}),
@@ -132,6 +133,11 @@ def test_full_and_short_groups_give_the_same_parameters(monkeypatch, group):
     full = characterise.GROUPS[group](None)
     assert characterise.SHORT_GROUPS[f"{group}_short"](None) == full
     assert full.get("int1_eps_pct", 0.017) == 0.017 and full.get("offset_span_mv", 11.27) == 11.27
+
+
+def test_short_phase_run_differs_only_in_its_step():
+    assert characterise.PHASE_SHORT_CONTROL != characterise.PHASE_CONTROL
+    assert characterise.PHASE_SHORT_CONTROL.replace("tran 5n", "tran 0.5n") == characterise.PHASE_CONTROL
 
 
 def test_short_group_can_be_asked_for_by_name(monkeypatch):
@@ -369,6 +375,7 @@ GROUP_NAMES = {
     "ccia_clip": ["ccia_clip_v"],
     "quantizer_delay": ["quantizer_delay_ns"],
     "quantizer_offset": ["quantizer_offset_mv"],
+    "phase_short": ["te_ns", "dac_width_ns", "gap_rz_ns", "gap_dac_ns"],
     "settling_short": ["ccia_tau_slow_ns", "ccia_slow_share", "ccia_tau_fast_ns", "ccia_dac_gain"],
     "chop_loss_short": ["int1_eps_pct"],
     "offset_span_short": ["offset_span_mv", "residual_offset_uv"],
