@@ -51,6 +51,37 @@ echo dac_width_ns = $&dac_width_ns
 """
 
 
+# The same at a 5 ns step, for the model search and INL benches. te moves by
+# up to 1.3 ns and the pulse by up to 0.35 ns, which neither the search's
+# 21 uV steps nor the INL's start scatter of about 3 ppm can see.
+PHASE_SHORT_CONTROL = PHASE_CONTROL.replace("tran 0.5n 3.0u", "tran 5n 3.0u")
+
+
+# The settling bench's circuit at twice its step. The slow time constant
+# reads 0.01% short of the bench's run and the error's area 0.02%, at less
+# than half its cost.
+SETTLE_CONTROL = """.control
+tran 0.2n 1.45u 0 0.4n
+let out = v(outp) - v(outn)
+meas tran base   find out at=0.99u
+meas tran pulse  find out at=1.249u
+meas tran final  find out at=1.45u
+let error = out - final
+let one_pct = 0.01 * (pulse - final)
+let tenth_pct = 0.001 * (pulse - final)
+meas tran at_one_pct   when error=$&one_pct   cross=1 td=1.25u
+meas tran at_tenth_pct when error=$&tenth_pct cross=1 td=1.25u
+meas tran area integ error from=1.25u to=1.45u
+let tau_ns = 1e9 * (at_tenth_pct - at_one_pct) / ln(10)
+let area_ns = 1e9 * area / (pulse - final)
+let pulse_mv = 1e3 * (pulse - base)
+echo tau_ns = $&tau_ns
+echo area_ns = $&area_ns
+echo pulse_mv = $&pulse_mv
+.endc
+"""
+
+
 # The CCIA's DC feedback, the pseudo-resistor across Cfb, from the low corner
 # of the same static-chopper circuit that the noise bench holds
 PSEUDO_CONTROL = """.control
@@ -66,9 +97,61 @@ echo pseudo_tau_us = $&pseudo_tau_us
 """
 
 
+# The integrator 1 chop-loss bench's circuit over its first two chop edges,
+# one to each phase, at a 2 ns step. The loss reads 0.0170% at typical as
+# the bench's six edges at 0.5 ns do; at slow_cold both runs read a few
+# thousandths of a percent, where the figure is at the solver's resolution.
+CHOP_LOSS_CONTROL = """.control
+tran 2n 9.5u 0 2n
+let vd = v(outp) - v(outn)
+linearize vd
+let step = 2n
+let worst = 0
+let edge = 0
+while edge < 2
+  let at = 5u + edge * 2.5u
+  let ia = floor((at - 1.0u) / step + 0.5)
+  let ib = floor((at - 0.2u) / step + 0.5)
+  let ic = floor((at + 0.5u) / step + 0.5)
+  let id = floor((at + 1.3u) / step + 0.5)
+  let before = vd[ib] + (vd[ib] - vd[ia]) * 0.2 / 0.8
+  let after = vd[ic] - (vd[id] - vd[ic]) * 0.5 / 0.8
+  let share = 100 * abs(after - before) / abs(before)
+  if share > worst
+    let worst = share
+  end
+  let edge = edge + 1
+end
+echo eps_pct = $&worst
+.endc
+"""
+
+
+# The offset DAC bench at a 10 ns internal step in place of 5 ns. The span
+# reads 2.4 uV lower and code 0 0.3 uV higher than the bench, far inside the
+# 21 uV steps of the model search's 80-clock reading.
+SPAN_CONTROL = """.control
+tran 1n 66u 0 10n
+let out = v(outp) - v(outn)
+meas tran zero     avg out from=11u to=21u
+meas tran step     avg out from=26u to=36u
+meas tran positive avg out from=41u to=51u
+meas tran negative avg out from=56u to=66u
+let gain = (step - zero) / 5m
+let code0_uv = 1e6 * zero / gain
+let span_positive = 1e3 * (positive - zero) / gain
+let span_negative = -1e3 * (negative - zero) / gain
+echo code0_uv = $&code0_uv
+echo span_mv = $&span_positive
+echo span_mv = $&span_negative
+.endc
+"""
+
+
 # The quantizer bench's circuit with a 50 ps print step, which caps the
-# internal step. The decision delay reads within 1% of the bench's 10 ps run
-# at a seventh of its cost.
+# internal step. The decision delay reads 0.3 to 1.1% short of a 10 ps run at
+# the three corners. The model only needs the bit to settle before the DAC
+# phase, te after the clock, so that error leaves every model figure alone.
 QUANTIZER_CONTROL = """.control
 tran 0.05n 1.15u
 let half = vecmax(v(vdd)) / 2
@@ -99,14 +182,15 @@ echo code0_uv = $&code0_uv
 # that never reaches it prints no swing, so the group fails. Every
 # operating point falls back on gmin or source stepping, so the points cost
 # most; 20 mV steps took 62 CPU-s at slow_cold and moved integrator 1's clip
-# level by 0.2 mV.
-SWING_CONTROL = """.control
+# level by 0.2 mV. Each point is solved once, in its AC run, which keeps its
+# operating point as the plot before its own.
+SWING_CONTROL = """.options keepopinfo
+.control
 let gain_at = vector(2)
 let level_at = vector(2)
 let swing_of = vector(2)
 alter vinp dc = 0.9
 alter vinn dc = 0.9
-op
 ac lin 1 10 10
 let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
 set gain_text = $&a
@@ -124,12 +208,12 @@ while side < 2
     let level = direction * k * 0.04
     alter vinp dc = 0.9 + level / 2
     alter vinn dc = 0.9 - level / 2
-    op
-    let vod = v(outp) - v(outn)
-    set vod_text = $&vod
     ac lin 1 10 10
     let a = real(mag((v(outp) - v(outn)) / (v(xdut.sumn) - v(xdut.sump))))
     set gain_text = $&a
+    setplot previous
+    let vod = v(outp) - v(outn)
+    set vod_text = $&vod
     setplot const
     destroy all
     let gain = $gain_text
@@ -216,11 +300,11 @@ def _one(found, bench, name, pick=min):
 # ----------------------------------------------------------------------------
 # Parameters, one group a bench
 # ----------------------------------------------------------------------------
-def phase(folder):
+def phase(folder, control=PHASE_CONTROL):
     """DAC framing and the chop edge. The model places its chop edge at the first
     chopper edge, gap_rz after the RZ start; the two gaps and the pulse must then
     leave a break-before-make gap of the chopper phases inside the period."""
-    found = run_deck("phase", _circuit(_body(ROOT / "benches/phase.sp")) + PHASE_CONTROL.splitlines(), folder)
+    found = run_deck("phase", _circuit(_body(ROOT / "benches/phase.sp")) + control.splitlines(), folder)
     measured = {"te_ns": _one(found, "phase", "te_ns"),
                 "dac_width_ns": _one(found, "phase", "dac_width_ns"),
                 "gap_rz_ns": _one(found, "phase", "gap_rz_ns"),
@@ -232,9 +316,7 @@ def phase(folder):
     return measured
 
 
-def settling(folder):
-    """Two time constants and the DAC's gain from the CCIA's return after a DAC pulse."""
-    found = run_deck("ccia_settle", _body(ROOT / "benches/ccia_settle.sp"), folder)
+def _settling(found):
     tau_slow = _one(found, "ccia_settle", "tau_ns")
     at_one_pct_ns = _one(found, "ccia_settle", "at_one_pct") * 1e9 - 1250.0
     area_ns = _one(found, "ccia_settle", "area_ns")
@@ -247,6 +329,20 @@ def settling(folder):
             "ccia_slow_share": slow_share,
             "ccia_tau_fast_ns": tau_fast,
             "ccia_dac_gain": abs(_one(found, "ccia_settle", "pulse_mv")) / REFERENCE_MV}
+
+
+def phase_short(folder):
+    return phase(folder, PHASE_SHORT_CONTROL)
+
+
+def settling(folder):
+    """Two time constants and the DAC's gain from the CCIA's return after a DAC pulse."""
+    return _settling(run_deck("ccia_settle", _body(ROOT / "benches/ccia_settle.sp"), folder))
+
+
+def settling_short(folder):
+    return _settling(run_deck("ccia_settle", _circuit(_body(ROOT / "benches/ccia_settle.sp"))
+                              + SETTLE_CONTROL.splitlines(), folder))
 
 
 def front_end(folder):
@@ -270,10 +366,24 @@ def chop_loss(folder):
     return {"int1_eps_pct": _one(found, "integrator1_eps", "eps_pct", max)}
 
 
-def offset_span(folder):
-    found = run_deck("offset_dac", _body(ROOT / "benches/offset_dac.sp"), folder)
+def chop_loss_short(folder):
+    found = run_deck("integrator1_eps", _circuit(_body(ROOT / "benches/integrator1_eps.sp"))
+                     + CHOP_LOSS_CONTROL.splitlines(), folder)
+    return {"int1_eps_pct": _one(found, "integrator1_eps", "eps_pct", max)}
+
+
+def _offset_span(found):
     return {"offset_span_mv": _one(found, "offset_dac", "span_mv"),
             "residual_offset_uv": _one(found, "offset_dac", "code0_uv")}
+
+
+def offset_span(folder):
+    return _offset_span(run_deck("offset_dac", _body(ROOT / "benches/offset_dac.sp"), folder))
+
+
+def offset_span_short(folder):
+    return _offset_span(run_deck("offset_dac", _circuit(_body(ROOT / "benches/offset_dac.sp"))
+                                 + SPAN_CONTROL.splitlines(), folder))
 
 
 def residual(folder):
@@ -338,6 +448,13 @@ GROUPS = {"phase": phase, "settling": settling, "front_end": front_end, "chop_lo
           "integrator1": integrator1, "integrator2": integrator2, "ccia_clip": ccia_clip,
           "quantizer_delay": quantizer_delay, "quantizer_offset": quantizer_offset}
 
+# Shorter runs of four groups, for the benches whose figures stay inside
+# their seed and start scatter with them. The quantization-noise figures of
+# the model bench move with any change of these parameters, so that bench
+# keeps the full runs.
+SHORT_GROUPS = {"phase_short": phase_short, "settling_short": settling_short, "chop_loss_short": chop_loss_short,
+                "offset_span_short": offset_span_short}
+
 
 def _cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
@@ -347,13 +464,14 @@ def _cpu_seconds():
 
 def characterise(groups, folder, costs=None):
     """Parameters of the named groups, in order; costs, when given, gets the CPU seconds of each group."""
-    unknown = [group for group in groups if group not in GROUPS]
+    known = {**GROUPS, **SHORT_GROUPS}
+    unknown = [group for group in groups if group not in known]
     if unknown:
         raise CharacteriseError(f"no characterisation group {', '.join(unknown)}")
     found = {}
     for group in groups:
         start = _cpu_seconds()
-        found.update(GROUPS[group](folder))
+        found.update(known[group](folder))
         if costs is not None:
             costs[group] = _cpu_seconds() - start
     return found
