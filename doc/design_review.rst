@@ -450,6 +450,118 @@ offset row's figures carry about 1 uV of solver error.
      - -0.82 to +1.61
      - -0.05 to +0.04
 
+Run lengths
+-----------
+
+Each run was shortened only as far as its figures move within their own
+scatter between two runs that differ only in their start. The function
+bench reads a triangular window of 100 clocks (M of 50) after a settling
+time counted from the supply ramp. ``make run_length`` (corners/run_length.toml,
+benches/run_length.py) runs the +5 mV deck from two starts (supply ramps of
+1.0 and 1.5 us) at each corner, each as long as the bench was before (30 us of
+settling and the window), and reads the window after each candidate
+settling time. The readings step by 0.0135 mV, one bit at a window end. The
+table gives each start's move from its reading at 30 us, schematic blocks with
+the CCIA extracted, on commit c1450f5's code (the function deck as it was
+then).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner, start
+     - 25 us, mV
+     - 20 us, mV
+     - 15 us, mV
+     - 12 us, mV
+     - 8 us, mV
+   * - typical, 1.0 us
+     - +0.0135
+     - +0.0270
+     - 0
+     - 0
+     - +0.0270
+   * - typical, 1.5 us
+     - -0.0135
+     - -0.0135
+     - -0.0135
+     - +0.0135
+     - 0
+   * - slow_cold, 1.0 us
+     - -0.0135
+     - -0.0135
+     - 0
+     - 0
+     - -0.0135
+   * - slow_cold, 1.5 us
+     - 0
+     - +0.0135
+     - +0.0135
+     - +0.0135
+     - 0
+   * - fast_hot, 1.0 us
+     - +0.0270
+     - +0.0135
+     - 0
+     - -0.0135
+     - 0
+   * - fast_hot, 1.5 us
+     - -0.0135
+     - 0
+     - -0.0270
+     - -0.0270
+     - -0.0135
+
+At 30 us the two starts read 4.9140 and 4.9275 mV at typical and slow_cold
+and 4.9410 and 4.9545 mV at fast_hot, one step apart, and their difference
+over the last 10 us of window positions is 0.016, 0.021 and 0.016 mV rms.
+The moves are of the same size at every settling time from 25 us down to
+8 us (0.0165 mV rms over the six runs at 12 us, 0.0135 mV at 8 us), so they
+are the window's own scatter and no settling shows. The bench now settles
+for 12 us, two chop periods more than the shortest tried, and runs 124 clocks
+in place of 162. Its reading at typical stayed 4.9140 mV and its power
+0.9808 mW (``signoff sim signoff/modulator.toml function --corner typical``
+before and after).
+
+The quantizer bench printed every 10 ps, which caps ngspice's step. At 30 ps
+its delay reads 0.05 to 0.14% short of 10 ps at the three corners (1.3855,
+3.1901 and 1.1352 ns) and at most 0.25% at the crossed corners, for 18 to
+20 CPU-s a corner against 74 to 81 s. At 50 ps fast_hot read 1.07% short,
+and at 40 ps every corner stopped on a step too small at the input's 1 ns
+edge, so 30 ps was taken. The printed kickback moves by about 10% with the
+step.
+
+The integrator swing benches solved every point of their sweep twice, once in
+an operating point and again in the AC run, each from zero with gmin or
+source stepping. The AC run now keeps its operating point, and the output is
+read from it. Every printed figure stayed the same (integrator 1: 0.6491,
+0.5306 and 0.6394 V; integrator 2: 0.5231, 0.5269 and 0.4734 V), and
+integrator 1's bench fell from 30.5, 157.4 and 33.5 to 15.5, 79.4 and
+19.1 CPU-s at typical, slow_cold and fast_hot (integrator 2's from 15.5,
+35.0 and 14.0 to 8.9, 17.7 and 8.6). Why the Miller OTA's operating point
+needs stepping at all was narrowed but not removed: with every node set to
+its solution, Newton converges in 7 to 21 iterations, every variant found the
+same solution, and the bare OTA with its CMFB still needs gmin stepping
+without the choppers and the bias cell, so no second state or missing DC
+path was found.
+
+The model benches share no results, so every one characterises its own
+corner. The model search, INL and +5 mV benches now run shorter decks of the
+groups whose parameters their figures cannot resolve: the phase bench at a
+5 ns step (search and INL only), the CCIA settling at twice its step, the
+chop loss over its first two edges at a 2 ns step, and the offset DAC's span
+at a 10 ns internal step (search only). Each parameter moved by less than
+its bench can see: the +5 mV model reading by at most 0.4 uV (its scatter
+over eight seeds is 0.48 uV rms), the search residual by at most one step of
+its 80-clock window (0.0211 mV), and the INL (11.14, 14.18 and 11.81 ppm
+before, 9.79, 10.80 and 12.15 after) within the range that starts alone
+give (5.6 to 14.2 ppm over settles of 196 to 205 clocks at slow_cold). The characterisations fell from about 118 to 45
+to 52 CPU-s (search), from 97 and 148 to 40 to 71 (INL) and from 96 to 60
+(+5 mV). The model bench keeps the full decks: its noise-free folded-noise
+figures barely move with the seed or the start (qnoise_rz 0.6588 to
+0.6540 nV/rtHz over four settles), yet moved by up to 40% when one parameter
+changed by 0.09%, so no shortening stays inside their scatter.
+
 CI time
 -------
 
