@@ -354,6 +354,14 @@ foreach side {a b b a} {
     mos $N 5 1 1 [list nlow vss $node vss] L1
 }
 mos $N   10   1    2 {nlow       vss cmref      vss} L1
+
+# L1: reset sinks and their switches
+foreach side {a b b a} {
+    set node [expr {$side eq "a" ? "sinkp" : "sinkn"}]
+    mos $N 15 1 3 [list nlow vss $node vss] L1
+}
+mos $N   4    0.15 1 {rst        sinkp lsp      vss} L1
+mos $N   4    0.15 1 {rst        sinkn lsn      vss} L1
 pin vss L1
 pin vdd L1
 pin outp L1
