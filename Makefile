@@ -116,7 +116,7 @@ model_function: all
 	signoff sim corners/model_function.toml model_function --corner typical --out build/model_function
 
 # Solver settings against trtol 1, outside CI (several CPU-hours): the
-# offset bench's candidate on the 30 samples, the adopted whole-circuit
+# offset bench's setting on the 30 samples, the adopted whole-circuit
 # setting on the search and a 304-clock function window
 solver_check: all
 	for corner in typical slow_cold fast_hot; do \

@@ -9,12 +9,14 @@
 * does with search off, and the DAC plates sit at vcm.
 
 .include ../spice/integrator1.spice
-* Truncation error held to trtol=1. The CCIA's chopped-domain DC is what the
-* reset release leaves on its slow pseudo-resistor path, and at trtol=3 it
-* read 28.7 mV in place of 10.2 mV in slow_cold sample 5 (design review,
-* section 2). measure.offset fails a run whose chop edges are not half a
-* chop period apart.
-.options method=trap klu trtol=1
+* Truncation error held to trtol=3. Against trtol 1 on the 30 mismatch
+* samples it moved no offset by more than 2.3 uV and no CCIA DC by more than
+* 0.43 mV, at about 0.6 of the CPU time (design review, section 2). That DC
+* followed the tolerance only while the CCIA was released before its virtual
+* grounds had settled from the bias start-up, which its reset sinks now
+* prevent. measure.offset fails a run whose chop edges are not half a chop
+* period apart.
+.options method=trap klu trtol=3
 
 * ----------------------------------------------------------------------------
 * Segment timing

@@ -4,7 +4,7 @@
 """python3 -m benches.solver_check function|search|offset, through corners/solver_check.toml.
 
 Each bench runs the same deck twice at its corner, with the adopted setting
-(whole.SOLVER, or the offset deck's candidate) and with trtol 1, in two
+(whole.SOLVER, or the offset deck's own) and with trtol 1, in two
 folders side by side, and prints both readings and their difference.
 """
 
@@ -31,8 +31,8 @@ SEARCH_WINDOW_US = 120
 SETTINGS = {"adopted": whole.SOLVER, "reference": whole.REFERENCE}
 OFFSET_OPTIONS = re.compile(r"(?im)^\.options\s.*$")
 
-# The offset bench runs at trtol=1; its comparison keeps the candidate that
-# was judged and rejected (design review, section 2).
+# The offset bench's own setting, judged on its 30 samples against trtol 1
+# (design review, section 2).
 OFFSET_CANDIDATE = ".options method=trap klu trtol=3"
 OFFSET_REFERENCE = ".options method=trap klu trtol=1"
 
