@@ -282,7 +282,7 @@ its reason.
 ==============================
 
 The whole-circuit benches run with trapezoidal integration, KLU and
-``xtrtol=2`` (whole.SOLVER), and the offset bench with ``trtol=1``. ngspice
+``xtrtol=2`` (whole.SOLVER), and the offset bench with ``trtol=3``. ngspice
 sets trtol to 1 beside the controller's d_cosim unless xtrtol is given, and
 at 1 the whole circuit cost 5.2 to 5.4 s of ngspice a clock, so the 574-clock
 search set the CI's wall time. Every setting was first run on the circuit as
@@ -450,6 +450,219 @@ offset row's figures carry about 1 uV of solver error.
      - -0.82 to +1.61
      - -0.05 to +0.04
 
+The cause of that tolerance was then found in the CCIA: its reset fell while
+the virtual grounds were still slewing from the bias start-up, so each
+tolerance froze another phase of a 30 mV swing onto Cfb (design failures,
+section 1.14). With the reset sinks that settle the CCIA before the release,
+slow_cold sample 5 reads -0.527, -0.514 and -0.491 mV at trtol 1, 2 and 3,
+and the offset bench was judged again at trtol 3 on all 30 samples at their
+seeds, each pair side by side, with the CCIA extracted and the other blocks
+on their schematics (``signoff sim corners/solver_check.toml solver_offset``
+at typical and slow_cold; at fast_hot the same deck body and header run by a
+scratch script, which reproduced solver_check's slow_cold sample 5 exactly).
+Every run had clean chop edges. The offsets moved by at most 2.27 uV (fast_hot
+sample 3) against the 3 uV bound and the CCIA DC by at most 0.43 mV
+(slow_cold sample 7) against 1 mV, for 91 to 124 CPU-s a sample against 160 to
+216 s at trtol 1 on a shared machine, about 0.6 of the time. Trtol 3 was
+adopted; looser settings were not tried, since fast_hot sample 3 is already
+0.7 uV from its bound. The table gives every sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 19 19 19 19
+
+   * - Corner
+     - Sample
+     - Offset, trtol 1, uV
+     - trtol 3 minus trtol 1, uV
+     - CCIA DC, trtol 1, mV
+     - trtol 3 minus trtol 1, mV
+   * - typical
+     - 1
+     - -20.542
+     - +0.254
+     - +3.0384
+     - -0.0014
+   * - typical
+     - 2
+     - -14.773
+     - +0.024
+     - +0.1651
+     - +0.0516
+   * - typical
+     - 3
+     - -19.227
+     - +0.700
+     - -2.7003
+     - -0.0719
+   * - typical
+     - 4
+     - -19.364
+     - +0.766
+     - +1.1665
+     - +0.0591
+   * - typical
+     - 5
+     - -21.228
+     - +0.524
+     - -0.7025
+     - +0.0463
+   * - typical
+     - 6
+     - -16.795
+     - -0.167
+     - +0.4258
+     - +0.0057
+   * - typical
+     - 7
+     - -23.649
+     - +0.436
+     - -2.5151
+     - +0.0120
+   * - typical
+     - 8
+     - -20.522
+     - +1.845
+     - -0.2803
+     - +0.0121
+   * - typical
+     - 9
+     - -20.213
+     - +1.993
+     - -0.4646
+     - +0.0726
+   * - typical
+     - 10
+     - -12.939
+     - +0.599
+     - +1.3516
+     - -0.0197
+   * - slow_cold
+     - 1
+     - -19.442
+     - +0.798
+     - +3.1586
+     - -0.1196
+   * - slow_cold
+     - 2
+     - -18.478
+     - +0.281
+     - +0.0209
+     - -0.0989
+   * - slow_cold
+     - 3
+     - -18.170
+     - -1.151
+     - -2.6543
+     - -0.1057
+   * - slow_cold
+     - 4
+     - -23.397
+     - -0.410
+     - +1.3658
+     - +0.1675
+   * - slow_cold
+     - 5
+     - -21.647
+     - +0.465
+     - -0.5273
+     - +0.0366
+   * - slow_cold
+     - 6
+     - -19.214
+     - +0.766
+     - +0.5327
+     - +0.0330
+   * - slow_cold
+     - 7
+     - -19.611
+     - +0.596
+     - -1.8028
+     - +0.4253
+   * - slow_cold
+     - 8
+     - -24.316
+     - +0.169
+     - -0.0160
+     - +0.0473
+   * - slow_cold
+     - 9
+     - -21.738
+     - +0.283
+     - -0.5280
+     - -0.0771
+   * - slow_cold
+     - 10
+     - -10.591
+     - +0.520
+     - +1.2591
+     - -0.1533
+   * - fast_hot
+     - 1
+     - -22.934
+     - -0.327
+     - +2.6580
+     - -0.0506
+   * - fast_hot
+     - 2
+     - -9.772
+     - -0.458
+     - +0.1971
+     - +0.0663
+   * - fast_hot
+     - 3
+     - -19.177
+     - +2.265
+     - -2.8407
+     - -0.0666
+   * - fast_hot
+     - 4
+     - -15.072
+     - -0.383
+     - +1.0796
+     - +0.0454
+   * - fast_hot
+     - 5
+     - -26.741
+     - +1.868
+     - -0.7350
+     - +0.0505
+   * - fast_hot
+     - 6
+     - -19.380
+     - +1.339
+     - +0.3599
+     - +0.0179
+   * - fast_hot
+     - 7
+     - -32.952
+     - -0.178
+     - -2.9252
+     - -0.0973
+   * - fast_hot
+     - 8
+     - -28.551
+     - +0.906
+     - -0.4744
+     - +0.0103
+   * - fast_hot
+     - 9
+     - -25.369
+     - +0.578
+     - -0.4622
+     - +0.0502
+   * - fast_hot
+     - 10
+     - -8.629
+     - +1.745
+     - +1.1885
+     - -0.0209
+
+On the same deck at trtol 3, a print step of 20 ns in place of 10 ns, or a
+40 ns maximum step, saved 0 to 12% of the CPU time and moved the offsets of
+two slow_cold samples (seeds 40001 and 40002) by up to 2.0 uV, so the step
+stays at 10 ns; the truncation error, not the print step, sets the step.
+
 Run lengths
 -----------
 
@@ -522,6 +735,16 @@ for 12 us, two chop periods more than the shortest tried, and runs 124 clocks
 in place of 162. Its reading at typical stayed 4.9140 mV and its power
 0.9808 mW (``signoff sim signoff/modulator.toml function --corner typical``
 before and after).
+
+The offset bench's segments were tried 5 us shorter at trtol 3 on slow_cold
+sample 5: the first chop period after the release dropped, and the zero and
+step windows moved to 5.0 to 16.5 and 19.5 to 31.5 us. Two starts (supply
+ramps of 1.0 and 1.1 us) read -21.182 and -21.197 uV as the bench is and
+-21.327 and -21.382 uV shortened, so the offset moved by 0.15 to 0.19 uV
+against 0.015 uV between the starts, and the segments stayed as they are.
+The CCIA DC moved by 0.005 mV against 0.27 mV between the starts. The reset
+segment cannot shrink, since the bias starts only 2.2 to 2.7 us into the run
+at slow_cold. The shortened run cost 91 to 99 CPU-s against 108 to 128 s.
 
 The quantizer bench printed every 10 ps, which caps ngspice's step. At 30 ps
 its delay reads 0.05 to 0.14% short of 10 ps at the three corners (1.3855,

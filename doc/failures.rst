@@ -108,6 +108,25 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    holds only while their leakages match. The wells now sit on the follower
    outputs lsp and lsn, and the tees are two deep n-wells, one on each.
 
+1.14 CCIA released before its virtual grounds had settled
+   The chopped-domain DC of slow_cold sample 5 read 10.2 mV at trtol 1 and
+   26 to 29 mV at trtol 2 and 3 (section 4.7). At slow_cold the bias starts
+   2.2 to 2.7 us into the offset bench, and reset fell at 3.25 us while the
+   followers, with 2.5 uA sinks, were still slewing the 4.5 pF virtual
+   grounds through the reset tees. The OTA's output then swung by about
+   30 mV, and the release froze whatever value it had onto Cfb, where the
+   319 ms pseudo-resistor path keeps it. The bias start-up moves by about
+   0.1 us with the tolerance, so each tolerance froze another phase of the
+   swing (15.9, 28.7 and 30.0 mV just before the release at trtol 1, 2 and
+   3). Released at 5.0 us on the old circuit, the same sample read 0.83 mV
+   at every tolerance, and the release step itself from a settled state is
+   -0.27 mV. Switched sinks (MS7 to MS10) now add 7.5 uA to each follower
+   while reset is high, so the CCIA settles within about 0.4 us of the bias
+   start, and the sample reads -0.53, -0.51 and -0.49 mV at trtol 1, 2
+   and 3 on the extracted cell. A later second release, timed by chop,
+   was not taken: the controller runs the DAC from the first clock after
+   reset, and a release in a DAC phase would freeze about 0.19 V a side.
+
 2. Integrators
 ==============
 
@@ -336,7 +355,8 @@ sections 1 to 4 are from schematic simulations at the corner named, run with
    offset bench is back at trtol 1, and the solver comparison now also
    judges the CCIA's DC of every sample. Trtol 2 read 26.38 mV on the same
    sample, and tighter settings than trtol 1 read 6.2 to 7.9 mV (design
-   review, section 2), so the row's 10.18 mV errs high.
+   review, section 2), so the row's 10.18 mV errs high. Section 1.14 gives
+   the cause and the fix, after which the offset bench runs at trtol 3.
 
 5. Model
 ========
