@@ -120,18 +120,26 @@ model's reading at the same corner):
 
     make function
 
-Its 162 clocks of the whole circuit take about 5 minutes of ngspice at
-about 2 s a clock (2.33 s beside seven other runs in the CI run named above), and the model's characterisation about one more (the
-build before it, with the CCIA's layout and extraction, takes a few
-minutes). The model alone, with its parameters measured at the typical
+Its 124 clocks of the whole circuit take 4 to 9 minutes of ngspice at 2 to
+4 s a clock, depending on the machine and its load, and the model's
+characterisation about one more (the build before it, with the CCIA's
+layout and extraction, takes a few minutes). The model alone, with its parameters measured at the typical
 corner, prints its +5 mV reading in a few minutes:
 
     make model_function
 
 The tests (unit tests of the measurements, then `signoff run` on each
-configuration in `signoff/`, then the pending list):
+configuration in `signoff/`, the time and CPU of the sign-offs, then the
+pending list):
 
     make test
+
+Machines of one kind differ in speed by more than two times, so `make test`
+also prints the function deck's ngspice time a clock at typical from the
+same run, and the CPU-minutes scaled to 5.7 s a clock, the speed of the
+slowest machine seen. CI's budget is 200 CPU-minutes on that scale, so that
+it ends within 120 minutes on two cores; a run over it fails unless the row
+`ci_cost` stands in `signoff/pending`.
 
 `make sim BENCH=name CORNER=typical` runs one bench at one corner while
 designing. `make layout` draws the CCIA into `build/layout/`, and
@@ -144,7 +152,8 @@ the offset search; both stay out of CI and their results are recorded in
 sweep and a 2^18-clock spectrum), recorded in the datasheet.
 `make solver_check` runs the 30 offset samples, the search and a
 304-clock function window with the adopted solver setting and with trtol 1,
-side by side (several CPU-hours, outside CI), recorded in
+side by side (several CPU-hours, outside CI), and `make run_length` the
+function deck from two starts at several settling times; both are recorded in
 `doc/design_review.rst`. `.ci/run` installs what is missing and runs
 `make test` on a clean build.
 
