@@ -259,9 +259,10 @@ its reason.
      - The phase generator's storage nodes carry 100 fF (design failures,
        section 3.11), so the latches keep their states at a looser
        tolerance. The whole circuit runs at xtrtol=2 (1.8 to 2.1 s a clock
-       under load, against 5.2 to 5.4 s at trtol 1). The offset bench stays
-       at trtol=1, which it can afford; at 3 one sample's CCIA DC moved by
-       18 mV (section 2).
+       under load, against 5.2 to 5.4 s at trtol 1, a figure that finding 21
+       puts in doubt). The offset bench runs at trtol 3 since the CCIA's
+       reset release was fixed (design failures, section 1.14); before
+       that, one sample's CCIA DC moved by 18 mV at trtol 3 (section 2).
      - ``cpu_s_per_clock`` of the function bench and the wall time and
        CPU-minutes that ``.ci/run`` prints.
    * - 20
@@ -277,6 +278,33 @@ its reason.
        runs that differ only in their start.
      - The datasheet's parameter table per corner and its exemption sweep
        (section 8), and the CPU-minutes that ``.ci/run`` prints.
+   * - 21
+     - CPU time of runs side by side: a whole-circuit run took its ngspice
+       time as the change in its process's total over finished children.
+       Where two runs start from one process in threads (the solver
+       comparison's function and search benches), the run that ends second
+       also counts the first. Two runs of the settling study, side by side,
+       printed 4.33 and 8.67 s a clock at typical.
+     - medium
+     - Each run waits for its own ngspice and counts that process alone.
+       The trtol 1 costs of 5.2 to 5.4 s a clock in section 2 came from
+       such pairs, so they may hold the adopted run's time as well; they
+       were not measured again.
+     - A unit test runs two whole-circuit runs side by side on a stand-in
+       simulator and checks that each counts only its own time.
+   * - 22
+     - CI cost on machines of one kind: the same commit took 130 and 336
+       CPU-minutes on two machines whose function decks ran at 2.33 and
+       5.68 s a clock, so a budget in CPU-minutes holds on one machine and
+       fails on the other.
+     - high
+     - ``make test`` prints the function deck's s a clock at typical from the
+       same run and the CPU-minutes scaled by 5.7 over it, and fails above
+       200 on that scale unless ``ci_cost`` stands in the pending list. A
+       change of solver or extraction is judged by running the function
+       deck before and after side by side.
+     - measure/ci_cost.py and its unit tests, and the figures that
+       ``.ci/run`` prints.
 
 2. Solver setting and CPU time
 ==============================
