@@ -196,7 +196,7 @@ the choppers held static, since ngspice has no periodic noise analysis.
 
 .. rows: begin
 
-The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit bf162be with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
+The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` on a clean clone of commit cf42295 with an empty HOME (verdict SIGNOFF PASS), written by scripts/datasheet_table.py.
 
 .. list-table::
    :header-rows: 1
@@ -218,17 +218,17 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, CCIA extracted, other blocks schematic
    * - function_typical
      - 4.75 to 5.25 mV
-     - 4.914
-     - 4.914
-     - 4.914
-     - 4.914 mV (at least 4.75, at most 5.25) at typical (met)
+     - 4.941
+     - 4.941
+     - 4.941
+     - 4.941 mV (at least 4.75, at most 5.25) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - function
      - 4.75 to 5.25 mV
-     - 4.914
-     - 4.914
+     - 4.928
      - 4.941
-     - 4.914 mV (at least 4.75, at most 5.25) at typical (met)
+     - 4.941
+     - 4.9275 mV (at least 4.75, at most 5.25) at slow_cold (met)
      - transistors, CCIA extracted, other blocks schematic
    * - power
      - at most 2.5 mW
@@ -242,21 +242,21 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - 16.06
      - 16.54
      - 16.54
-     - 16.5413 nV/rtHz (at most 30) at typical (met)
+     - 16.5414 nV/rtHz (at most 30) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - offset
      - -100 to 100 uV
-     - -41.57
-     - -27.68 to -11.84
-     - 0.2352
-     - -41.56862 uV (at least -100, at most 100) at fast_hot, 3sigma of 10 samples (met)
+     - -44.4
+     - -27.39 to -9.061
+     - 4.158
+     - -44.40265 uV (at least -100, at most 100) at fast_hot, 3sigma of 10 samples (met)
      - transistors, CCIA extracted, other blocks schematic
    * - residual_model
      - -0.5 to 0.5 mV
-     - -0.2531
-     - -0.2531 to 0.2109
+     - -0.232
+     - -0.232 to 0.2109
      - 0.232
-     - -0.2531 mV (at least -0.5, at most 0.5) at typical bridge_offset_mv=-10 (met)
+     - -0.232 mV (at least -0.5, at most 0.5) at typical bridge_offset_mv=-10 (met)
      - model
    * - offset_span
      - at least 10.5 mV
@@ -267,52 +267,52 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, CCIA extracted, other blocks schematic
    * - qnoise_rz
      - at most 9.48 nV/rtHz
-     - 0.6588
-     - 0.6588
-     - 2.043
-     - 2.0429 nV/rtHz (at most 9.48) at fast_hot (met)
+     - 0.9125
+     - 1.064
+     - 1.845
+     - 1.8446 nV/rtHz (at most 9.48) at fast_hot (met)
      - model
    * - qnoise_dac_phase
      - printed only
-     - 618.4
-     - 966.5
-     - 966.5
+     - 482.7
+     - 638.7
+     - 712.4
      - stretch, printed
      - model
    * - sndr
      - at least 72 dB
-     - 80.91
-     - 81.03
-     - 81.18
-     - 80.906 dB (at least 72) at fast_hot (met)
+     - 80.72
+     - 80.72
+     - 81.28
+     - 80.724 dB (at least 72) at typical (met)
      - model
    * - agreement
      - -1 to 1 % FS
-     - -0.2089
-     - 0.0996
-     - 0.0996
-     - -0.2089 % FS (at least -1, at most 1) at slow_cold (met)
+     - -0.3503
+     - -0.1748
+     - -0.056
+     - -0.3503 % FS (at least -1, at most 1) at slow_cold (met)
      - model against transistors, CCIA extracted, other blocks schematic
    * - inl
      - at most 50 ppm FS
-     - 11.14
-     - 11.14
+     - 6.75
+     - 6.75
      - 14.18
      - stretch, printed
      - model
    * - ccia_pm
      - at least 50 deg
-     - 103.4
-     - 103.4
-     - 104.6
-     - 103.394 deg (at least 50) at typical (met)
+     - 103.3
+     - 103.3
+     - 104.5
+     - 103.31 deg (at least 50) at typical (met)
      - transistors, CCIA extracted, other blocks schematic
    * - ccia_cm_pm
      - at least 45 deg
-     - 67.47
-     - 70.48
-     - 78.21
-     - 67.475 deg (at least 45) at fast_hot (met)
+     - 67.14
+     - 70.19
+     - 77.95
+     - 67.145 deg (at least 45) at fast_hot (met)
      - transistors, CCIA extracted, other blocks schematic
    * - integrator1_pm
      - at least 50 deg
@@ -428,10 +428,10 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, schematic
    * - quantizer_delay
      - at most 15 ns
-     - 1.137
-     - 1.387
-     - 3.192
-     - 3.19158 ns (at most 15) at slow_cold (met)
+     - 1.135
+     - 1.385
+     - 3.19
+     - 3.19011 ns (at most 15) at slow_cold (met)
      - transistors, schematic
    * - chopper_ron
      - at most 500 Ohm
@@ -442,17 +442,17 @@ The figures come from ``signoff run signoff/modulator.toml`` in the ``.ci/run`` 
      - transistors, CCIA extracted, other blocks schematic
    * - ccia_settle
      - at most 21.4 ns
-     - 12.43
-     - 15.41
-     - 18.57
-     - 18.56826 ns (at most 21.4) at slow_cold (met)
+     - 12.54
+     - 15.54
+     - 18.71
+     - 18.70767 ns (at most 21.4) at slow_cold (met)
      - transistors, CCIA extracted, other blocks schematic
    * - ccia_dc
      - -20 to 20 mV
-     - -3.115
-     - -2.661 to 2.456
-     - 10.18
-     - 10.184 mV (at least -20, at most 20) at slow_cold sample 5 (met)
+     - -3.022
+     - -2.772 to 3.037
+     - 3.039
+     - 3.039 mV (at least -20, at most 20) at slow_cold sample 1 (met)
      - transistors, CCIA extracted, other blocks schematic
    * - ccia_chopped_gain
      - -13.1 to -9.7 V/V
@@ -1016,19 +1016,23 @@ The drawn CCIA with its common-centroid capacitor array (198.5 by 283.7 um).
 ===================
 
 The whole circuit on transistors, with the CCIA extracted, runs at xtrtol=2
-with trapezoidal integration and KLU, and costs 2.12, 1.88 and 1.83 s of
-ngspice a clock at typical, slow_cold and fast_hot (360-clock function decks
-of the solver comparison, with up to twenty other runs on eight cores),
-against 5.2 to 5.4 s at the trtol of 1 that ngspice sets beside d_cosim.
-The offset bench runs at trtol=1 in 85 to 123 CPU-s a mismatch sample. The
-solver setting and its comparison with trtol 1 are in the design review,
-section 2. The model runs 2^16 clocks in 35 to 42 s of Icarus, and the
-model bench characterises a corner in about 92 CPU-s at slow_cold, its
-costliest corner (section 8). The sign-off run named in section 6 took 24.6
-minutes of wall time and 130.4 CPU-minutes on eight cores, within the
-project's budget of 200 CPU-minutes and about 30 minutes; its function bench
-printed 2.33, 2.29 and 2.41 s of ngspice a clock at typical, slow_cold and
-fast_hot beside seven other runs, and its search took 1179 s.
+with trapezoidal integration and KLU. The offset bench runs at trtol=3, since
+the CCIA's reset release no longer depends on the tolerance, in 91 to
+124 CPU-s a mismatch sample on a shared machine (design review, section 2)
+and about 141 s of wall time a sample in the sign-off run named in section 6.
+The model runs 2^16 clocks in 35 to 42 s of Icarus, and in that run the model
+bench characterised a corner in 133 to 167 CPU-s (section 8).
+
+Machines of one kind differ in speed by more than two times, so CI's cost is
+judged on one scale: the CPU-minutes of all sign-offs times 5.7 over the
+function deck's ngspice time a clock at typical in the same run. The budget
+is 200 CPU-minutes on that scale, so that CI ends within 120 minutes on two
+cores. The sign-off run named in section 6 took 204.7 CPU-minutes and
+57.2 minutes of wall time on eight cores of a slow machine, with the function
+deck at 5.07, 5.39 and 5.11 s a clock at typical, slow_cold and fast_hot,
+which is 230.1 CPU-minutes on the scale and over the budget; the pending
+list carries it as ``ci_cost``. The transistor search ran 46 minutes for its
+574 clocks, and the offset bench's 30 samples 71 run-minutes.
 
 11. Long records
 ================
@@ -1061,4 +1065,7 @@ records of a run on commit 0dc1a67.
 ==============
 
 Everything not yet met stands in the pending list of the sign-off, which
-``.ci/run`` prints. At this release it holds only the CI time budget.
+``.ci/run`` prints. At this release it holds CI's cost on the slow
+machine's scale (230.1 against 200 CPU-minutes) and the cells that are not
+drawn yet: the two integrators, the bias, the quantizer, the two DACs, the
+phase generator and the macro.

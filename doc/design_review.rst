@@ -703,8 +703,8 @@ benches/run_length.py) runs the +5 mV deck from two starts (supply ramps of
 settling and the window), and reads the window after each candidate
 settling time. The readings step by 0.0135 mV, one bit at a window end. The
 table gives each start's move from its reading at 30 us, schematic blocks with
-the CCIA extracted, on commit c1450f5's code (the function deck as it was
-then).
+the CCIA extracted, run before the CCIA's reset sinks (commit c1450f5 set
+the bench from it).
 
 .. list-table::
    :header-rows: 1
@@ -815,6 +815,130 @@ changed by 0.09%, so no shortening stays inside their scatter.
 
 CI time
 -------
+
+The ``.ci/run`` on a clean clone of commit cf42295, with an empty HOME on an
+8-core machine, signed both configurations off (SIGNOFF PASS, all 37 rows
+and all four faults) in 57.2 minutes of wall time and 204.7 CPU-minutes for
+the two sign-offs. Its function bench printed 5.07, 5.39 and 5.11 s of
+ngspice a clock at typical, slow_cold and fast_hot, so this was a slow
+machine, and the cost on the slow machine's scale is 230.1 CPU-minutes
+against the budget of 200. During its search and its fault stage the
+machine also ran the whole-circuit solver trials told below, up to eight
+runs more, so its wall time reads long. The table gives each bench's
+run-minutes (scripts/run_minutes.py, wall time of its run folders) beside
+those of the review CI of commit 7cd8c8f on a machine at 5.68 s a clock,
+and the same figures scaled to 5.7 s a clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Bench
+     - 7cd8c8f, minutes
+     - cf42295, minutes
+     - 7cd8c8f at 5.7 s
+     - cf42295 at 5.7 s
+   * - offset (30 samples)
+     - 152
+     - 70.6
+     - 153
+     - 79.3
+   * - search
+     - 59
+     - 46.3
+     - 59.2
+     - 52.0
+   * - function (3 corners)
+     - 65
+     - 37.3
+     - 65.2
+     - 41.9
+   * - model
+     - 17
+     - 13.6
+     - 17.1
+     - 15.3
+   * - model_search (9 points)
+     - 19
+     - 7.9
+     - 19.1
+     - 8.9
+   * - model_inl
+     - 8
+     - 4.1
+     - 8.0
+     - 4.6
+   * - logic_flow
+     - 5
+     - 4.3
+     - 5.0
+     - 4.8
+   * - quantizer
+     - 4
+     - 1.2
+     - 4.0
+     - 1.3
+   * - integrator1_swing
+     - 4
+     - 1.9
+     - 4.0
+     - 2.1
+   * - every other bench
+     - about 11
+     - 8.0
+     - about 11
+     - 9.0
+   * - all benches
+     - 344
+     - 195.2
+     - 345
+     - 219.4
+
+The benches now cost 36% less on one scale; the rest of the 230.1
+CPU-minutes is the fault stage (605 s of wall time: the td fault re-runs the
+model bench at three corners), the CCIA's own sign-off (about 1 CPU-minute)
+and the overhead of the runs. What was tried, each against its own bound:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Attempt
+     - Cost
+     - Outcome
+   * - offset bench at trtol 3, after the CCIA's reset fix
+     - 0.6 of trtol 1
+     - adopted, 30 samples within 2.27 uV and 0.43 mV
+   * - function bench settling 12 us in place of 30 us
+     - 124 in place of 162 clocks
+     - adopted, moves within the scatter of two starts
+   * - quantizer at 30 ps, swing sweeps solved once, shorter
+       characterisation groups for the model search, INL and +5 mV
+     - a quarter, a half, about a half
+     - adopted
+   * - offset bench at a 20 ns print step or a 40 ns maximum step
+     - 0 to 12% less
+     - refused, offsets moved by up to 2.0 uV
+   * - offset segments 5 us shorter
+     - about 15% less
+     - refused, 0.17 uV against 0.015 uV between starts
+   * - offset bench at trtol 3 with reltol=2e-3
+     - 0.7 of trtol 3
+     - refused, typical sample 4 moved 3.65 uV from trtol 1
+   * - offset bench at trtol 5
+     - 0.8 of trtol 3
+     - not judged, two fast_hot samples moved 0.95 and 1.32 uV from trtol 3
+   * - whole circuit at xtrtol=2 with a 20 ns print step
+     - 6% less
+     - same reading and power over 100 clocks at typical, not judged further
+   * - whole circuit at xtrtol=2 with reltol=2e-3
+     - 0.69 of xtrtol=2
+     - same reading and power within 0.005% over 100 clocks at typical;
+       its comparison against trtol 1 was started, see below
+   * - whole circuit at xtrtol=3, or xtrtol=2 with bypass=1
+     - 0.80 and 0.76 of xtrtol=2
+     - the +5 mV reading moved by -0.054 and -0.027 mV over 100 clocks, not
+       judged further
 
 The ``.ci/run`` on a clean clone of commit bf162be, with an empty HOME on an
 8-core machine, signed both configurations off (SIGNOFF PASS) in 24.6

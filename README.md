@@ -45,25 +45,25 @@ the model's parameters and the main curves; design reviews and failures are
 also in `doc/`.
 
 <!-- results: begin -->
-Figures of `signoff run signoff/modulator.toml` in the `.ci/run` on a clean clone of commit bf162be with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+Figures of `signoff run signoff/modulator.toml` in the `.ci/run` on a clean clone of commit cf42295 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
 | residual_transistors | -0.5 to 0.5 mV | -0.0211 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
-| function_typical | 4.75 to 5.25 mV | 4.914 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
-| function | 4.75 to 5.25 mV | 4.914 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
+| function_typical | 4.75 to 5.25 mV | 4.941 mV | typical | met | transistors, CCIA extracted, other blocks schematic |
+| function | 4.75 to 5.25 mV | 4.928 mV | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
 | power | at most 2.5 mW | 0.9808 mW | typical | met | transistors, CCIA extracted, other blocks schematic |
 | noise_density | at most 30 nV/rtHz | 16.54 nV/rtHz | typical | met | transistors, CCIA extracted, other blocks schematic |
-| offset | -100 to 100 uV | -41.57 uV | fast_hot, 3sigma of 10 samples | met | transistors, CCIA extracted, other blocks schematic |
-| residual_model | -0.5 to 0.5 mV | -0.2531 mV | typical bridge_offset_mv=-10 | met | model |
+| offset | -100 to 100 uV | -44.4 uV | fast_hot, 3sigma of 10 samples | met | transistors, CCIA extracted, other blocks schematic |
+| residual_model | -0.5 to 0.5 mV | -0.232 mV | typical bridge_offset_mv=-10 | met | model |
 | offset_span | at least 10.5 mV | 11.27 mV | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
-| qnoise_rz | at most 9.48 nV/rtHz | 2.043 nV/rtHz | fast_hot | met | model |
-| qnoise_dac_phase | printed only | 618.4 to 966.5 nV/rtHz | all corners | stretch, printed | model |
-| sndr | at least 72 dB | 80.91 dB | fast_hot | met | model |
-| agreement | -1 to 1 % FS | -0.2089 % FS | slow_cold | met | model against transistors, CCIA extracted, other blocks schematic |
-| inl | at most 50 ppm FS | 11.14 to 14.18 ppm FS | all corners | stretch, printed | model |
-| ccia_pm | at least 50 deg | 103.4 deg | typical | met | transistors, CCIA extracted, other blocks schematic |
-| ccia_cm_pm | at least 45 deg | 67.47 deg | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
+| qnoise_rz | at most 9.48 nV/rtHz | 1.845 nV/rtHz | fast_hot | met | model |
+| qnoise_dac_phase | printed only | 482.7 to 712.4 nV/rtHz | all corners | stretch, printed | model |
+| sndr | at least 72 dB | 80.72 dB | typical | met | model |
+| agreement | -1 to 1 % FS | -0.3503 % FS | slow_cold | met | model against transistors, CCIA extracted, other blocks schematic |
+| inl | at most 50 ppm FS | 6.75 to 14.18 ppm FS | all corners | stretch, printed | model |
+| ccia_pm | at least 50 deg | 103.3 deg | typical | met | transistors, CCIA extracted, other blocks schematic |
+| ccia_cm_pm | at least 45 deg | 67.14 deg | fast_hot | met | transistors, CCIA extracted, other blocks schematic |
 | integrator1_pm | at least 50 deg | 74.84 deg | fast_hot | met | transistors, schematic |
 | integrator1_cm_pm | at least 45 deg | 61.4 deg | fast_hot | met | transistors, schematic |
 | integrator2_pm | at least 50 deg | 55.31 deg | fast_hot | met | transistors, schematic |
@@ -80,16 +80,16 @@ Figures of `signoff run signoff/modulator.toml` in the `.ci/run` on a clean clon
 | phase_te | 20 to 40 ns | 39.35 ns | slow_cold | met | transistors, schematic |
 | phase_dac_width | 247.5 to 252.5 ns | 249.8 ns | typical | met | transistors, schematic |
 | phase_nonoverlap | 5 to 10 ns | 5.892 ns | fast_hot | met | transistors, schematic |
-| quantizer_delay | at most 15 ns | 3.192 ns | slow_cold | met | transistors, schematic |
+| quantizer_delay | at most 15 ns | 3.19 ns | slow_cold | met | transistors, schematic |
 | chopper_ron | at most 500 Ohm | 371.9 Ohm | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
-| ccia_settle | at most 21.4 ns | 18.57 ns | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
-| ccia_dc | -20 to 20 mV | 10.18 mV | slow_cold sample 5 | met | transistors, CCIA extracted, other blocks schematic |
+| ccia_settle | at most 21.4 ns | 18.71 ns | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
+| ccia_dc | -20 to 20 mV | 3.039 mV | slow_cold sample 1 | met | transistors, CCIA extracted, other blocks schematic |
 | ccia_chopped_gain | -13.1 to -9.7 V/V | -10.24 V/V | slow_cold | met | transistors, CCIA extracted, other blocks schematic |
 | integrator1_eps | at most 0.1 % | 0.04905 % | fast_hot | met | transistors, schematic |
 | integrator1_swing | at least 0.35 V | 0.5306 V | slow_cold | met | transistors, schematic |
 | integrator2_swing | at least 0.25 V | 0.4734 V | fast_hot | met | transistors, schematic |
 
-Figures of `signoff run signoff/ccia.toml` in the `.ci/run` on a clean clone of commit bf162be with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
+Figures of `signoff run signoff/ccia.toml` in the `.ci/run` on a clean clone of commit cf42295 with an empty HOME (verdict SIGNOFF PASS), written by scripts/results_table.py.
 
 | Row | Limit | Worst | Where | Status | Simulated on |
 |---|---|---|---|---|---|
