@@ -522,10 +522,11 @@ Every model bench simulates its parameters at its own corner before the
 model runs, through the same header and netlist as the transistor rows, and
 prints the CPU seconds that this took. The groups and the decks that give
 them are listed below. The integrator swing decks are walked outward from
-zero in 40 mV steps and stopped past the half-gain point (integrator 1's
-clip level reads 0.5305 V at slow_cold against 0.5306 V in 20 mV steps, for
-28 CPU-s in place of 62), and the quantizer's delay is read with a 50 ps
-print step, within 1% of the quantizer row.
+zero in 40 mV steps and stopped past the half-gain point, each point solved
+once in its AC run (integrator 1's clip level reads 0.5305 V at slow_cold
+against 0.5306 V in 20 mV steps), and the quantizer's delay is read with a
+50 ps print step, 0.3 to 1.1% short of a 10 ps run, which no model figure
+can see.
 
 .. list-table::
    :header-rows: 1
@@ -569,11 +570,16 @@ Each bench characterises the groups that its own figures use, and takes
 the remaining parameters at their typical values from model/nominal.params
 only where the sweep below exempts them. A parameter that is neither measured
 nor exempted stops the bench, and the function bench then prints the cause
-and leaves the agreement figure out. The table gives each bench's groups
-and the CPU seconds of its characterisation in runs of ``signoff sim`` on
-commit d002ff3 while the machine was shared with other runs. The integrator
-swing decks dominate at slow_cold (68 and 19 CPU-s). Corners marked
-"not run" were not characterised on this commit.
+and leaves the agreement figure out. The model search, INL and +5 mV benches
+run shorter decks of four groups, each moving its parameters by less than
+those benches can resolve (design review, section 2): the phase bench at a
+5 ns step (phase_short), the CCIA settling at twice its step
+(settling_short), the chop loss over its first two edges at a 2 ns step
+(chop_loss_short) and the offset DAC's span at a 10 ns internal step
+(offset_span_short). The model bench keeps the full decks, because its
+folded-noise figures move with any parameter change. The table gives each
+bench's groups and the CPU seconds of its characterisation in the sign-off
+run named in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -586,17 +592,18 @@ swing decks dominate at slow_cold (68 and 19 CPU-s). Corners marked
      - phase, settling, front_end, chop_loss, residual, passives,
        integrator1, integrator2, ccia_clip, quantizer_delay,
        quantizer_offset
-     - not run, 91.8 (commit 82fbfb9, 40 mV swing steps), not run
+     - 132.6, 166.6, 150.5
    * - model_search
-     - phase, settling, front_end, chop_loss, offset_span, passives
-     - 56.9, 65.2 and 56.1 (at -10, 0 and +10 mV), not run, not run
+     - phase_short, settling_short, front_end, chop_loss_short,
+       offset_span_short, passives
+     - 50.1 to 54.7 at the nine points
    * - model_inl
-     - phase, settling, front_end, chop_loss, passives, integrator1,
-       integrator2, ccia_clip
-     - 68.5, not run, not run
+     - phase_short, settling_short, front_end, chop_loss_short, passives,
+       integrator1, integrator2, ccia_clip
+     - 45.6, 75.7, 43.2
    * - function
-     - phase, settling, front_end, chop_loss, residual, passives
-     - 50.5 (model_function bench), not run, not run
+     - phase, settling_short, front_end, chop_loss_short, residual, passives
+     - 60.3, 63.5, 59.7
 
 Parameters
 ----------
