@@ -170,9 +170,9 @@ The repository is laid out as the table shows.
 | `model/` | the real-number SystemVerilog model, one module a block, and its nominal parameters |
 | `flow/` | the controller's flow settings, its SDC, and the Tcl that checks the routed block |
 | `benches/` | ngspice decks and the command benches that run them |
-| `measure/` | measurements that .meas cannot make (bitstream mean, loop gain, offset ramp, spectra and INL, flow reports) |
+| `measure/` | measurements that .meas cannot make (bitstream mean, loop gain, offset ramp, spectra and INL, flow reports), and CI's cost on the slow machine's scale |
 | `signoff/` | the sign-off configurations (modulator, and the drawn CCIA alone), their locked limits and the pending list |
-| `corners/` | configurations run outside CI: crossed corners, the slow_cold ramp and search, the model's long records |
+| `corners/` | configurations run outside CI: crossed corners, the slow_cold ramp and search, the model's long records, the solver comparison and the function bench's settling study |
 | `tests/` | unit tests, test inputs (`cases/`) and planted faults (`faults/`) |
 | `doc/` | datasheet, design review table, design failures and their plots |
-| `scripts/` | the generators of the results table above, the datasheet's table and plots and the layout records, and the crossed-corner runs |
+| `scripts/` | the generators of the results table above, the datasheet's table and plots and the layout records, the crossed-corner runs, and each bench's run minutes in a sign-off |
