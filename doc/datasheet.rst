@@ -1017,7 +1017,7 @@ The deviation from the end-point line over the +-10 mV range, 21 points of
 
 .. image:: ccia_layout.png
 
-The drawn CCIA with its common-centroid capacitor array (198.5 by 283.7 um).
+The drawn CCIA with its common-centroid capacitor array (198.5 by 285.3 um).
 
 10. Simulation cost
 ===================
