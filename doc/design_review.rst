@@ -934,11 +934,28 @@ and the overhead of the runs. What was tried, each against its own bound:
    * - whole circuit at xtrtol=2 with reltol=2e-3
      - 0.69 of xtrtol=2
      - same reading and power within 0.005% over 100 clocks at typical;
-       its comparison against trtol 1 was started, see below
+       judged against trtol 1 below, not adopted yet
    * - whole circuit at xtrtol=3, or xtrtol=2 with bypass=1
      - 0.80 and 0.76 of xtrtol=2
      - the +5 mV reading moved by -0.054 and -0.027 mV over 100 clocks, not
        judged further
+
+The reltol=2e-3 candidate was then run through ``make solver_check``'s
+function and search comparisons, with whole.SOLVER set to it in a scratch
+copy of commit b1a4326, whose code is that of cf42295 (CCIA extracted,
+other blocks schematic, each run counting its own CPU time). Over 304 clocks the +5 mV reading moved from
+trtol 1 by +0.0090, -0.0105 and -0.0030 mV at typical, slow_cold and
+fast_hot, against the bound of 0.02 mV, and the power by at most 0.009%, with
+clean chop edges in every run. It cost 3.21, 3.51 and 3.39 s a clock against
+6.15, 6.55 and 6.26 s at trtol 1, side by side on a machine shared with
+eight runs. The +9 mV search ended on the same code (-12) with both
+settings, and its 120 us residual read -0.0352 mV against -0.0492 mV at
+trtol 1 (+0.0141 mV, bound 0.02), at 3.04 against 5.85 s a clock; the
+bench's own 40 us window read -0.0211 against -0.0844 mV, six of its
+0.0105 mV steps apart. The setting thus meets every bound on every run that
+it serves. It was not adopted in this release, because the sign-off
+above had already run and the change would need another; it is the next lever on the cost, worth about a third of the
+function and search runs, or some 25 CPU-minutes on the slow scale.
 
 The ``.ci/run`` on a clean clone of commit bf162be, with an empty HOME on an
 8-core machine, signed both configurations off (SIGNOFF PASS) in 24.6
