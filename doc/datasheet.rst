@@ -525,8 +525,9 @@ them are listed below. The integrator swing decks are walked outward from
 zero in 40 mV steps and stopped past the half-gain point, each point solved
 once in its AC run (integrator 1's clip level reads 0.5305 V at slow_cold
 against 0.5306 V in 20 mV steps), and the quantizer's delay is read with a
-50 ps print step, 0.3 to 1.1% short of a 10 ps run, which no model figure
-can see.
+50 ps print step, 0.3 to 1.1% short of a 10 ps run at the three corners
+(quantizer bench at both steps, schematic, on the code of commit ccb0716),
+which no model figure can see.
 
 .. list-table::
    :header-rows: 1

@@ -777,7 +777,9 @@ at slow_cold. The shortened run cost 91 to 99 CPU-s against 108 to 128 s.
 The quantizer bench printed every 10 ps, which caps ngspice's step. At 30 ps
 its delay reads 0.05 to 0.14% short of 10 ps at the three corners (1.3855,
 3.1901 and 1.1352 ns) and at most 0.25% at the crossed corners, for 18 to
-20 CPU-s a corner against 74 to 81 s. At 50 ps fast_hot read 1.07% short,
+20 CPU-s a corner against 74 to 81 s (``signoff sim`` runs of the bench at
+each step, schematic, on the code of commit ccb0716). At 50 ps fast_hot read
+1.07% short,
 and at 40 ps every corner stopped on a step too small at the input's 1 ns
 edge, so 30 ps was taken. The printed kickback moves by about 10% with the
 step.
@@ -789,7 +791,8 @@ read from it. Every printed figure stayed the same (integrator 1: 0.6491,
 0.5306 and 0.6394 V; integrator 2: 0.5231, 0.5269 and 0.4734 V), and
 integrator 1's bench fell from 30.5, 157.4 and 33.5 to 15.5, 79.4 and
 19.1 CPU-s at typical, slow_cold and fast_hot (integrator 2's from 15.5,
-35.0 and 14.0 to 8.9, 17.7 and 8.6). Why the Miller OTA's operating point
+35.0 and 14.0 to 8.9, 17.7 and 8.6), old and new decks side by side on the
+schematic, on the code of commit dd0b29c. Why the Miller OTA's operating point
 needs stepping at all was narrowed but not removed: with every node set to
 its solution, Newton converges in 7 to 21 iterations, every variant found the
 same solution, and the bare OTA with its CMFB still needs gmin stepping
@@ -808,7 +811,9 @@ its 80-clock window (0.0211 mV), and the INL (11.14, 14.18 and 11.81 ppm
 before, 9.79, 10.80 and 12.15 after) within the range that starts alone
 give (5.6 to 14.2 ppm over settles of 196 to 205 clocks at slow_cold). The characterisations fell from about 118 to 45
 to 52 CPU-s (search), from 97 and 148 to 40 to 71 (INL) and from 96 to 60
-(+5 mV). The model bench keeps the full decks: its noise-free folded-noise
+(+5 mV), in runs of the model benches and of scratch copies of
+characterise.py on the code of commit b5ca468 (schematic blocks, CCIA
+extracted, before its reset sinks). The model bench keeps the full decks: its noise-free folded-noise
 figures barely move with the seed or the start (qnoise_rz 0.6588 to
 0.6540 nV/rtHz over four settles), yet moved by up to 40% when one parameter
 changed by 0.09%, so no shortening stays inside their scatter.
