@@ -70,8 +70,11 @@ of the pair as the chip sees them.
      - DAC references, 1.35 V, 0.45 V and 0.90 V
    * - clk
      - digital in
-     - 2 MHz clock. The quantizer decides on the rising edge and the
-       controller runs on the falling edge.
+     - 2 MHz clock with a 50% duty cycle. The quantizer decides on the
+       rising edge and the controller runs on the falling edge. The DAC
+       pulse spans the clock's high time, so the DAC's full scale, and with
+       it the gain from input to bitstream, is proportional to the duty
+       cycle.
    * - rst_n
      - digital in
      - asynchronous reset, active low. It holds the CCIA and integrators in
@@ -81,7 +84,10 @@ of the pair as the chip sees them.
      - sampled once as the reset hold ends, high to run the offset search
    * - bitstream
      - digital out
-     - 1-bit output, valid at the falling clock edge
+     - 1-bit output, valid at the falling clock edge. A mean m over whole
+       chop periods, a 1 counted as +1 and a 0 as -1, reads as
+       Vin = m x (Cdac/Cin) x (refp - vcm), which is 16.875 mV x m at the
+       nominal references and a 50% clock.
    * - done
      - digital out
      - high once the search has ended (or at once with search low), held
@@ -126,6 +132,11 @@ and fast_hot (ff, 1.98 V, 85 C, low R and C).
      - 2
      -
      - MHz
+   * - Clock duty cycle
+     -
+     - 50
+     -
+     - %
    * - Bridge resistance (each arm)
      -
      - 2
