@@ -86,8 +86,9 @@ of the pair as the chip sees them.
      - digital out
      - 1-bit output, valid at the falling clock edge. A mean m over whole
        chop periods, a 1 counted as +1 and a 0 as -1, reads as
-       Vin = m x (Cdac/Cin) x (refp - vcm), which is 16.875 mV x m at the
-       nominal references and a 50% clock.
+       Vin = m x (Cdac/Cin) x (refp - vcm), where Cdac/Cin = 3/80 is the
+       ratio of the CCIA's DAC and input capacitors. That is
+       16.875 mV x m at the nominal references and a 50% clock.
    * - done
      - digital out
      - high once the search has ended (or at once with search low), held
