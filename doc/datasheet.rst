@@ -72,9 +72,9 @@ of the pair as the chip sees them.
      - digital in
      - 2 MHz clock with a 50% duty cycle. The quantizer decides on the
        rising edge and the controller runs on the falling edge. The DAC
-       pulse spans the clock's high time, so the DAC's full scale, and with
-       it the gain from input to bitstream, is proportional to the duty
-       cycle.
+       pulse spans the clock's high time, so the DAC's full scale is
+       proportional to the duty cycle, and the gain from input to bitstream
+       is inversely proportional to it.
    * - rst_n
      - digital in
      - asynchronous reset, active low. It holds the CCIA and integrators in
